@@ -1,0 +1,125 @@
+beazc convert: whole converter with the logic in d_cosim, six DC inputs
+* ---------------------------------------------------------------------------
+* convert.sp   whole converter, six DC inputs at 2 MS/s
+* ---------------------------------------------------------------------------
+
+.include $ROOT/benches/frame.inc
+
+* Supply, 1 ohm
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdda 1
+
+* ---------------------------------------------------------------------------
+* Input
+* ---------------------------------------------------------------------------
+* Frame f starts (h0) at 60 ns + 500 ns x f. Frames 0 and 1 are discarded.
+* Inputs alternate high and low. Each step lands during track (h1), except the
+* step into frame 3, which lands at h12 of frame 2: stage 2 then samples
+* frame 2's vout of about 0.77 V, just below its first level, while vx joins
+* vcm_s and the plates swing to 0.96 V.
+.param vin0 = 0.25
+.param vin1 = 0.85
+.param vin2 = 0.4962
+.param vin3 = 0.9612
+.param vin4 = 0.00312
+.param vin5 = 0.53275
+.param vin6 = 0.27975
+.param vin7 = 0.7133
+
+vin_src vin_pin 0 pwl(0 {vin0}
++  585n {vin0}  587n {vin1}
++ 1085n {vin1} 1087n {vin2}
++ 1360n {vin2} 1362n {vin3}
++ 2085n {vin3} 2087n {vin4}
++ 2585n {vin4} 2587n {vin5}
++ 3085n {vin5} 3087n {vin6}
++ 3585n {vin6} 3587n {vin7})
+rvin vin_pin vin 500
+.csparam vin2 = {vin2}
+.csparam vin3 = {vin3}
+.csparam vin4 = {vin4}
+.csparam vin5 = {vin5}
+.csparam vin6 = {vin6}
+.csparam vin7 = {vin7}
+
+* ---------------------------------------------------------------------------
+* Stage-1 bits from the logic
+* ---------------------------------------------------------------------------
+adac_s1 [s1_b3_d s1_b2_d s1_b1_d s1_b0_d] [s1_b3 s1_b2 s1_b1 s1_b0] bridge_out
+
+* ---------------------------------------------------------------------------
+* Run and figures
+* ---------------------------------------------------------------------------
+.control
+save v(code) v(xcore.vout) v(xcore.s2_top_o) i(vsup) i(vref_src) i(vcm_src) i(vrefl_src) i(vrefh_src) v(vdd_src) v(vref_src) v(vcm_src) v(vrefl_src) v(vrefh_src)
+tran 1n 4270n
+
+* Codes, read at h8 of the frame after each input's own
+let frame = 2
+while frame <= 7
+  let t_read = 760e-9 + 500e-9 * frame
+  meas tran code_read find v(code) at=$&t_read
+  let vin_now = vin2
+  if frame = 3
+    let vin_now = vin3
+  end
+  if frame = 4
+    let vin_now = vin4
+  end
+  if frame = 5
+    let vin_now = vin5
+  end
+  if frame = 6
+    let vin_now = vin6
+  end
+  if frame = 7
+    let vin_now = vin7
+  end
+  echo "sample $&frame $&vin_now $&code_read"
+  let frame = frame + 1
+end
+
+* vout at each stage-2 sampling edge against 5 ns earlier
+let worst_shift = 0
+let edge = 4
+while edge <= 9
+  meas tran t_sample when v(xcore.s2_top_o)=0.9 fall=$&edge
+  let t_before = t_sample - 5e-9
+  meas tran vout_at_edge find v(xcore.vout) at=$&t_sample
+  meas tran vout_before find v(xcore.vout) at=$&t_before
+  let shift = abs(vout_at_edge - vout_before)
+  if shift > worst_shift
+    let worst_shift = shift
+  end
+  let edge = edge + 1
+end
+let vout_sample_shift_mv = worst_shift * 1000
+print vout_sample_shift_mv
+
+* Supply and reference power over frames 2 to 7
+let p_vdd_w   = -v(vdd_src) * i(vsup)
+let p_vref_w  = -v(vref_src) * i(vref_src)
+let p_vcm_w   = -v(vcm_src) * i(vcm_src)
+let p_vrefl_w = -v(vrefl_src) * i(vrefl_src)
+let p_vrefh_w = -v(vrefh_src) * i(vrefh_src)
+meas tran p_vdd   avg p_vdd_w   from=1060n to=4060n
+meas tran p_vref  avg p_vref_w  from=1060n to=4060n
+meas tran p_vcm   avg p_vcm_w   from=1060n to=4060n
+meas tran p_vrefl avg p_vrefl_w from=1060n to=4060n
+meas tran p_vrefh avg p_vrefh_w from=1060n to=4060n
+let power_mw = (p_vdd + p_vref + p_vcm + p_vrefl + p_vrefh) * 1000
+print power_mw
+
+* DC current of each reference, into the core
+meas tran vref_ua  avg i(vref_src)  from=1060n to=4060n
+meas tran vcm_ua   avg i(vcm_src)   from=1060n to=4060n
+meas tran vrefl_ua avg i(vrefl_src) from=1060n to=4060n
+meas tran vrefh_ua avg i(vrefh_src) from=1060n to=4060n
+let vref_dc_ua  = -1e6 * vref_ua
+let vcm_dc_ua   = -1e6 * vcm_ua
+let vrefl_dc_ua = -1e6 * vrefl_ua
+let vrefh_dc_ua = -1e6 * vrefh_ua
+print vref_dc_ua vcm_dc_ua vrefl_dc_ua vrefh_dc_ua
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,199 @@
+===================
+beazc architecture
+===================
+
+Revision 4. It follows revision 3 of the plan and adds the changes made while
+the first transistor-level converter was built: a reference node of its own
+for each comparator, strobes timed from the DAC enable and the request that
+travels with each trial, starved delays in the timing block, one bias from
+VREFH for every block, and a logic of two register banks, one for each clock
+edge.
+
+1. Design
+=========
+
+beazc is a 10-bit, 2 MS/s pipelined SAR converter for SKY130 at 1.71 to
+1.89 V and -40 to 105 C. Stage 1 is a 4-bit top-plate SAR on a 1 pF array of
+16 cap_mim_m3_1 units (62.5 fF each, groups of 8, 4, 2 and 1 and a dummy
+unit). The same array is C1 of a comparator-based switched-capacitor residue
+amplifier of gain 8, whose output vout feeds stage 2, a 7-bit SAR on the 0.3
+to 1.3 V span. One bit of stage 2 overlaps stage 1, so stage-1 decision
+errors up to V_REF/32 are corrected digitally.
+
+The virtual node vx is sampled at vcm_s while the bottom plates track VIN.
+C2 (two units, C1/8) has its top plate on vx and its bottom plate on vout,
+with no switch between them. vout is held at vrefl_s through sampling and the
+stage-1 SAR. To amplify, vout is preset to 0.25 V and an always-on PMOS
+current source is steered into it until the zero-crossing detector sees vx
+return to its sampled level. The charge on vx is then what it was at
+sampling, so every parasitic on vx cancels and
+
+  vout = VREFL + (C1/C2) (VIN - k1 V_REF/16),  with k1 the stage-1 code.
+
+Stage 2 quantises vout - VREFL in steps of 7.8125 mV, and the output code is
+DOUT = min(1023, 64 k1 + k2), with k1 delayed one conversion to meet its k2.
+
+2. Blocks
+=========
+
+Each analog block is one SPICE subcircuit in ``cells/``. ``cells/beazc_core.sp``
+joins them, with a sky130_fd_sc_hd buffer on every control line from the
+logic. The blocks are listed in the table below.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Block
+     - Contents
+     - Ports
+   * - caparray
+     - C1 groups 8, 4, 2, 1 and dummy, C2 of 2 units, one top plate vx
+     - vx b8 b4 b2 b1 bd vout
+   * - sar1_dac
+     - lvt input transmission gates, lvt PMOS VREF switches, VSS switches,
+       dummy switch to VCM, top-plate switch of vx and the matched switch and
+       capacitor of the reference node vr1 (18 units and a trim unit)
+     - VDD VSS vin vref vcm vcm_s vx vr1 p8 p4 p2 p1 pd top trk en b3 b2 b1
+       b0 half
+   * - comparator
+     - PMOS-input StrongARM with an lvt pair and an SR latch; one for each
+       stage
+     - VDD VSS inp inn stb out
+   * - zcd
+     - C_AZ of about 1 pF, lvt inverter 1 starved from the bias with its
+       auto-zero switch, inverter 2
+     - VDD VSS vx det az vbn vbp
+   * - resamp
+     - bias from VREFH through res_high_po (vbn, vbp for every block), long-L
+       PMOS source, steering pair, stop latch, hold and preset switches
+     - VDD VSS vrefh vout vrefl_s vpre det hold pre run vbn vbp
+   * - sar2_dac
+     - 7-bit array of about 0.3 pF, tracking switches from vout, VREFL and
+       VREFH switches, top-plate switch and the matched reference node vr2
+     - VDD VSS vout vrefl vrefh vcm_s top2 vr2 top trk en b6 .. b0
+   * - refs
+     - vcm_s and vrefl_s, RC-filtered copies with about 10 ns and 10 pF and
+       no DC load; the 0.25 V tap vpre on VREFL; decoupling of the four pins
+     - VDD VSS vref vcm vrefl vrefh vcm_s vrefl_s vpre
+   * - timing
+     - ordering delays and strobe pulses from kit gates and stages starved
+       by the bias
+     - VDD VSS vbn vbp, nine buffered controls in, twelve ordered controls
+       out
+
+Comparator 1 compares vx with vr1 (out = 1 keeps the trial bit), and
+comparator 2 compares the stage-2 top plate top2 with vr2. Each reference
+node is sampled from vcm_s at the same instant as the node it is compared
+with, through a matched switch, and then floats. The kick of the input pair
+and the injection of the switches are then common mode, and a disturbance of
+vcm_s after sampling reaches neither input.
+
+3. Frame
+========
+
+Each bit takes one half-cycle of the 20 MHz clock, so a conversion is twenty
+half-cycles h0 to h19 (t = 25 ns x h). The logic's outputs over one frame are
+listed below.
+
+.. list-table:: Logic outputs by half-cycle
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Line
+     - Level
+   * - s1_top, s1_track
+     - 1 at h0 to h3
+   * - s1_b
+     - trials 1000 at h4, then one bit a half-cycle to h7; final k1 from h8
+   * - s1_half
+     - 1 at h0 to h7 (dummy at VCM during the SAR), 0 from h8 (dummy at VSS)
+   * - cmp1_en
+     - 1 at h4 and h6, 0 otherwise, so it changes with each stage-1 trial
+   * - amp_hold, amp_preset, amp_run
+     - hold at h0 to h7, preset at h8, run at h9 to h19
+   * - s2_top, s2_track
+     - top 0 at h0 to h6; track 0 at h0 to h7
+   * - s2_b
+     - trials 1000000 at h0, then one bit a half-cycle to h6; 0 from h7
+   * - cmp2_en
+     - 1 at h0, h2, h4, h6 and h7, 0 otherwise
+
+The timing block orders the changes made on one edge. At h0 the stage-2 top
+plate opens first, its tracking switches about 1.5 ns later (Dn), and the
+stage-2 DAC is enabled after them. vout's hold, vx's and vr1's reset, the
+auto-zero and the input gates follow after about 3 ns (Dr), at least 1 ns
+after the tracking switches opened. At h4 the stage-1 top plate opens first,
+the auto-zero about Dn later, the input gates 2 Dn later, and the stage-1 DAC
+is enabled after them. At h8 the hold opens and the preset closes Dn later.
+At h9 the preset opens and the source is steered into vout Dn later. The DAC
+enables never overlap the tracking switches.
+
+Each comparator is strobed by a pulse that starts 8 to 12 ns after an edge of
+its request, req1 = cmp1_en AND s1_en_o and req2 = cmp2_en AND s2_en_o, and
+lasts about 5 ns. The first trial of a stage therefore gets its strobe from
+the DAC enable that applies it, after the ordering steps, and every later
+trial from the request edge that leaves the logic with the trial through an
+identical buffer. The decision is read on the next clock edge. The strobe
+delays are built from stages starved by the bias from VREFH, because plain
+kit-cell delays spread about 2 to 1 between ff_hot and ss_cold. The detector
+stops the ramp through the stop latch in resamp, never through the logic.
+
+4. Logic
+========
+
+The logic is SystemVerilog in ``rtl/``. It keeps one register bank on the
+rising edge and one on the falling edge, and each control line is the XOR of
+its two bank bits. Each line changes on one edge at a time, so the XOR is
+free of glitches. The decisions of each stage are held the same way. A
+falling edge that comes before the first rising edge after reset keeps the
+reset word, so frame 0 begins cleanly at the first rising edge. The code of
+frame n is written at h7 of frame n + 1 with ``dvalid``. A one-vector wrapper
+(4 inputs, 32 outputs) serves ngspice's d_cosim through Verilator.
+
+5. Bias and references
+======================
+
+resamp sets one current from VREFH through res_high_po into a diode and
+mirrors it onto vbn and vbp (5 uA at tt). The detector, the timing block and
+the ramp source take their currents from these lines, and no block is
+self-biased. No DC current is drawn from VREF. The 0.25 V preset tap is a
+res_high_po divider on VREFL of about 3 uA.
+
+6. Verification
+===============
+
+Every bench drives the pins through the source impedances of the
+specification (VDD behind 1 ohm, VIN behind 500 ohm, references behind
+50 ohm, the clock behind 50 ohm into a kit buffer). The benches and their
+figures are listed below.
+
+.. list-table:: Benches
+   :header-rows: 1
+   :widths: 15 55 30
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - convert
+     - Whole converter with the logic in d_cosim, six DC inputs alternating
+       high and low, two 1.5 mV from stage-1 levels, one step landing before
+       h0 while stage 2 samples a vout of 0.77 V
+     - code_error_lsb, power_mw, vout_sample_shift_mv
+   * - residue
+     - k1 forced to 7, seventeen inputs in alternating order, three at the
+       bottom of the range, stage 2 converting
+     - linearity_mv, offset_in_mv
+   * - supply_step
+     - Mid-range input, 50 mV supply steps during track: toward 1.8 V and
+       back, then the other way and back where the range allows (up and down
+       at 1.80 V); the largest absolute shift is the figure
+     - shift_mv
+   * - gain
+     - Two inputs at 62.5 mV +/- 50 mV residue, over 30 mismatch samples
+     - gain
+   * - comparator, zcd, timing, resamp, sar1_dac, sar2_dac, refs
+     - Each block on its in-circuit neighbours or their stand-ins
+     - the block's own rows
+
+Every error figure with only a maximum is a worst absolute value.

@@ -1,0 +1,174 @@
+==========================
+beazc design review record
+==========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan. Each finding below came with a failing case
+worked by hand. Severity is serious where a locked row is missed or the
+converter fails, and moderate where margin is lost. The last column names
+the bench, row or run that covers the finding; a row in ``signoff/pending``
+means that run is not met yet.
+
+.. list-table:: Findings R1 to R17
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - R1
+     - Ten one-bit cycles left 125 ns of ramp, and a bias of (VREF - VGS)/R
+       ramped at 7.3 to 7.9 mV/ns at ss_cold against 8.6 mV/ns needed, so a
+       1.3 V target stopped near 1.18 V.
+     - serious
+     - Two decisions a clock cycle, strobes from the timing block, ramp
+       window 225 to 490 ns (4.1 mV/ns needed).
+     - ``residue`` top input (vout 1.30 V) at every corner; project rows
+       ``ramp_rate`` and ``ramp_run_to_det`` (``resamp`` bench) at every
+       corner.
+   * - R2
+     - At ss_cold 1.71 V regular-threshold transmission gates stop
+       conducting near 0.85 V, so the input and VREF switches and the
+       stage-2 tracking switch stall or lag with level.
+     - serious
+     - lvt input gates and VREF switches sized at ss_cold, stage-2 tracking
+       path of lvt devices, C2 tied to vout with no switch, stage-2 array
+       of about 0.3 pF.
+     - ``sar1_dac`` and ``sar2_dac`` on-resistance rows at every corner;
+       ``convert`` input 0.9612 V at every corner; ``residue`` at tt and
+       ss_cold.
+   * - R3
+     - The stage-2 array joined vout at the previous DAC levels and a slow
+       preset carried the previous sample (k2 = 23 for 2).
+     - serious
+     - vout held at vrefl_s through sampling and SAR, stage-2 plates to
+       VREFL before they join vout, preset from a decoupled 0.25 V tap.
+     - ``residue`` in alternating high and low order; ``convert`` inputs
+       alternate high and low.
+   * - R4
+     - The lowest residues lose the detector's run-in, reading 4.4 mV low
+       at tt and up to 9.7 mV low at ff_hot.
+     - serious
+     - No deliberate skew, always-on source steered at full current,
+       detector settled within the 50 mV run-up.
+     - ``residue`` points at vout 0.30, 0.31 and 0.33 V at every corner.
+   * - R5
+     - The stage-1 comparator's tail kicks the floating vx by about 8 mV,
+       the same sign each decision.
+     - serious
+     - Comparator 1 compares vx with its own floating reference node vr1,
+       sampled from vcm_s with vx and matched to it.
+     - ``comparator`` bench on in-circuit impedances (row
+       ``comparator_offset``); ``convert`` inputs 279.75 and 532.75 mV,
+       1.5 mV from stage-1 levels.
+   * - R6
+     - C2 sampled VREFL while stage 2 switched it, moving vout by up to
+       0.8 LSB with the previous code.
+     - serious
+     - Filtered copies vcm_s and vrefl_s with no DC load feed every
+       sampling node.
+     - ``residue`` with stage 2 converting, in alternating order.
+   * - R7
+     - At the end of cycle 9 the stage-2 top plate, tracking switches and
+       b1 trial moved on one edge, so 100 ps of wrong order lost 6 LSB.
+     - serious
+     - The timing block opens top plates first, auto-zero next, then the
+       tracking switches and first trial, at least 1 ns apart.
+     - ``convert`` at every corner; project row ``timing_order`` at every
+       corner.
+   * - R8
+     - A self-biased detector inverter has 0.02 V of headroom at ss_cold,
+       and a supply step changes its current 2.4 times.
+     - serious
+     - Inverter 1 current-starved from the bias, lvt devices, supply step
+       while the detector auto-zeroes.
+     - ``zcd`` delay rows at every corner; ``supply_step`` at every corner.
+   * - R9
+     - A ramp bias from VREF draws 8 to 15 uA, a stage-1 gain error of about
+       1 LSB at k1 = 15.
+     - moderate
+     - Bias from VREFH, 0.25 V tap on VREFL, no DC current from VREF.
+     - ``convert`` prints the DC current of each reference; ``refs`` row
+       ``refs_vref_current``.
+   * - R10
+     - A 0.2 pF auto-zero capacitor samples about 160 uV at 105 C.
+     - moderate
+     - C_AZ of about 1 pF; detector noise from ``.noise`` as an estimate.
+     - Listed in ``signoff/pending`` until the model's SNDR run exists.
+   * - R11
+     - Each 1 fF from vx to vout outside C2 is 0.8 % of gain.
+     - moderate
+     - vout routed outside the vx footprint, extracted coupling under
+       0.3 fF.
+     - Extracted ``residue`` and the caparray layout configuration, listed
+       in ``signoff/pending`` until the layout exists.
+   * - R12
+     - The power row left out the logic, whose clock tree alone is about
+       40 uW.
+     - moderate
+     - The row covers VDD and the four references; the logic's power comes
+       from the flow.
+     - ``convert`` row ``power``; the flow's power is listed in
+       ``signoff/pending``.
+   * - R13
+     - 160 CPU-minutes of CI is 80 minutes on 2 cores.
+     - moderate
+     - CI budget 120 CPU-minutes, convert timed at tt first, bisection
+       within one run a sample.
+     - ``convert`` prints ``run_minutes``; the README records it.
+   * - R14
+     - With vx and vout floating, input gates closing before stage 2
+       samples move vout by 17 mV (2.2 LSB) at VIN = 0.95 V.
+     - serious
+     - Stage-2 top plate first, its tracking switches next, and vout's hold,
+       vx's reset, auto-zero and the input gates at least 1 ns later.
+     - ``convert`` with input 0.9612 V at every corner; project row
+       ``convert_sample_still`` (vout at the stage-2 sampling edge against
+       5 ns earlier).
+   * - R15
+     - A strobe 5 ns after the clock edge leaves the DAC 3 ns, and a
+       stage-2 DAC with a 1.44 ns time constant reads 96 for 92.
+     - serious
+     - Each strobe timed from its trial's buffered edge, 8 to 12 ns; DACs
+       settled 5 ns after the switch-gate edge.
+     - Project rows ``sar1_settle``, ``sar2_settle`` and
+       ``timing_strobe_early`` / ``timing_strobe_late`` at every corner.
+   * - R16
+     - Stage-1 trials couple through C2 into the vrefl_s capacitor and leave
+       1.4 to 3.8 mV at vx at the strobe.
+     - moderate
+     - vrefl_s of at least 5 pF with a time constant of about 10 ns.
+     - ``comparator`` bench with C2, hold switch and vrefl_s on vx, trip
+       point found with the trial stepped both ways.
+   * - R17
+     - A detector time constant of 1 ns reaches 0.948 of its steady delay
+       within the 2 ns run-up, 1.3 mV low at vout.
+     - moderate
+     - Detector time constant of 0.5 ns or less at every corner.
+     - ``residue`` bottom points at every corner; project row ``zcd_tau``.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan and the specification gave three more cases.
+Each was checked by the shortest run that shows it, as recorded below.
+
+.. list-table:: Second-review cases
+   :header-rows: 1
+   :widths: 5 32 10 27 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix taken
+     - Test or run
+   * - S1
+     - pending
+     - pending
+     - pending
+     - pending
