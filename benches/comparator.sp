@@ -1,93 +1,101 @@
-comparator trip point on the stage-1 array, bisection at the B2 level
+comparator trip point, kick and decision time on the stage-1 DAC
 * ---------------------------------------------------------------------------
-* comparator.sp   stage-1 comparator offset in circuit
+* comparator.sp   stage-1 comparator in circuit
 * ---------------------------------------------------------------------------
 
 .param vin = 0.78125
-.param lev8a = 1
-.param lev8b = 1
+.param msb = 1
 
 vdd vdd 0 {vdd}
 
 * ---------------------------------------------------------------------------
-* Reference stand-ins
+* Reference pins and refs
 * ---------------------------------------------------------------------------
-* vcm_s and vrefl_s filters as the refs block will make them
-vcm    vcmsrc   0 {vcm}
-rcm    vcmsrc   vcms 2k
-ccm    vcms     0 5p
-vrl    vrlsrc   0 {vrefl}
-rrl    vrlsrc   vrefls 2k
-crl    vrefls   0 5p
+vvref  sref  0 {vref}
+rvref  sref  vref  50
+vvcm   scm   0 {vcm}
+rvcm   scm   vcm   50
+vvrefl srefl 0 {vrefl}
+rvrefl srefl vrefl 50
+vvrefh srefh 0 {vrefh}
+rvrefh srefh vrefh 50
+
+xrefs  vdd 0 vref vcm vrefl vrefh vcm_s vrefl_s vpre refs
 
 * ---------------------------------------------------------------------------
-* Stage-1 array and its neighbours
+* Bias and vout hold
 * ---------------------------------------------------------------------------
-xarray vx b8 b4 b2 b1 bd vout caparray
+* The real resamp makes vbp from VREFH. Its hold switch keeps vout on
+* vrefl_s, and with run low the ramp current goes to its dump.
+xamp   vdd 0 vrefh vout vrefl_s vpre 0 vdd 0 0 vbn vbp resamp
 
-* Bottom-plate drivers: track at vin, top plates open at 40 ns, B1 trial at
-* 42 ns, B2 trial at 67 ns. lev8b is the MSB after the B1 decision.
-vb8    b8s  0 pwl(0 {vin} 42n {vin} 43n {lev8a*vref} 67n {lev8a*vref} 68n {lev8b*vref})
-vb4    b4s  0 pwl(0 {vin} 42n {vin} 43n 0 67n 0 68n {vref})
-vb2    b2s  0 pwl(0 {vin} 42n {vin} 43n 0)
-vb1    b1s  0 pwl(0 {vin} 42n {vin} 43n 0)
-vbd    bds  0 pwl(0 {vin} 42n {vin} 43n {vcm})
-rb8    b8s  b8 200
-rb4    b4s  b4 200
-rb2    b2s  b2 200
-rb1    b1s  b1 200
-rbd    bds  bd 200
+* ---------------------------------------------------------------------------
+* Stage 1
+* ---------------------------------------------------------------------------
+vvin   svin  0 {vin}
+rvin   svin  vin 500
 
-* Hold switch of the residue amplifier, closed through the SAR
-rhold  vout vrefls 1k
+xdac   vdd 0 vin vref vcm vcm_s vx vr1 p8 p4 p2 p1 pd top trk en b3 b2 0 0 half sar1_dac
+xarray vx p8 p4 p2 p1 pd vout caparray
 
-* Matched reference node for inp
-xcref  vr1  0 sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+* Detector input on vx (estimate)
+cdet   vx 0 20f
 
-* Top-plate switches, opened together at 40 ns
-vtopd  topd 0 pwl(0 {vdd} 40n {vdd} 41n 0)
-xtopb  topd 0 0 vdd vdd top sky130_fd_sc_hd__buf_2
-xswx   vx   top vcms 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswr   vr1  top vcms 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---------------------------------------------------------------------------
+* Controls
+* ---------------------------------------------------------------------------
+* Track, top plate opens at 20 ns, input gates at 22 ns, B1 trial on en at
+* 24 ns, B2 trial at 49 ns. msb is the B1 bit kept for the B2 trial.
+vtop   top  0 pwl(0 {vdd} 20n {vdd} 21n 0)
+vtrk   trk  0 pwl(0 {vdd} 22n {vdd} 23n 0)
+ven    en   0 pwl(0 0 24n 0 25n {vdd})
+vb3    b3   0 pwl(0 {vdd} 49n {vdd} 50n {msb*vdd})
+vb2    b2   0 pwl(0 0 49n 0 50n {vdd})
+vhalf  half 0 {vdd}
 
-* Strobes 10 ns after each trial edge, 5 ns long
-vstbd  stbd 0 pwl(0 0 52n 0 53n {vdd} 57n {vdd} 58n 0 77n 0 78n {vdd} 82n {vdd} 83n 0)
+* Strobes 10.5 ns after each trial edge, 5 ns long, through a kit buffer
+vstbd  stbd 0 pwl(0 0 34.5n 0 35.5n {vdd} 39.5n {vdd} 40.5n 0 59.5n 0 60.5n {vdd} 64.5n {vdd} 65.5n 0)
 xstbb  stbd 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
+cwstb  stb  0 10f
 
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-xdut   vdd 0 vr1 vx stb out comparator
-cload  out 0 5f
+vicmp  vdd vddcmp 0
+xdut   vddcmp 0 vbp vr1 vx stb out comparator
+cout   out 0 5f
 
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
+.options reltol=1e-4
+
 .control
 set num_threads=1
-save v(vx) v(vr1) v(stb) v(out)
+save v(vx) v(vr1) v(stb) v(out) v(vdd) i(vicmp)
 
 * ---------------------------------------------------------------------------
-* Bisection, B2 trial from below (B1 kept) and from above (B1 dropped)
+* Trip point by bisection
 * ---------------------------------------------------------------------------
-let trip = vector(2)
+* Case 0 keeps B1 (B2 level 0.78125 V, vx steps up into the trial), case 1
+* drops it (0.28125 V, vx steps down). out = 1 means vin is above the trip.
 let level = vector(2)
 let level[0] = 0.78125
 let level[1] = 0.28125
-let msb = vector(2)
-let msb[0] = 1
-let msb[1] = 0
+let msbcase = vector(2)
+let msbcase[0] = 1
+let msbcase[1] = 0
+let vtrip = vector(2)
+let dtrip = vector(2)
+let gain = vector(2)
 let found = 0
-let ones = 0
-let zeros = 0
-let difflow = 0
-let diffhigh = 0
-let gain = 0
+let window = 0.03
+
 let case = 0
 while case < 2
-  let lo = level[case] - 0.02
-  let hi = level[case] + 0.02
-  let lev = msb[case]
-  alterparam lev8b = $&lev
+  let bit = msbcase[case]
+  alterparam msb = $&bit
+  let lo = level[case] - window
+  let hi = level[case] + window
   let ones = 0
   let zeros = 0
   let k = 0
@@ -95,9 +103,9 @@ while case < 2
     let mid = (lo + hi)/2
     alterparam vin = $&mid
     reset
-    tran 20p 86n
-    meas tran keepbit find v(out) at=85n
-    if keepbit > 0.9
+    tran 20p 70n
+    meas tran keep find v(out) at=69n > /dev/null
+    if keep > 0.9
       let hi = mid
       let ones = ones + 1
     else
@@ -106,66 +114,118 @@ while case < 2
     end
     let k = k + 1
   end
+  if (ones > 0) & (zeros > 0)
+    let found = found + 1
+  end
 
-  * trip point at the inputs, taken at the strobe edge
+  * inputs just before the strobe, at the trip and 5 mV above it
   let mid = (lo + hi)/2
+  let vtrip[case] = mid
   alterparam vin = $&mid
   reset
-  tran 20p 86n
-  meas tran tstrobe when v(stb)=0.9 rise=2
-  meas tran vxstrobe find v(vx) at=tstrobe
-  meas tran vrstrobe find v(vr1) at=tstrobe
-  let trip[case] = vxstrobe - vrstrobe
+  tran 20p 70n
+  meas tran tstb when v(stb)=0.9 rise=2 > /dev/null
+  let tpre = tstb - 0.1e-9
+  let diff = v(vx) - v(vr1)
+  meas tran dpre find diff at=$&tpre > /dev/null
+  let dtrip[case] = dpre
+  let mid = mid + 0.005
+  alterparam vin = $&mid
+  reset
+  tran 20p 70n
+  meas tran tstb when v(stb)=0.9 rise=2 > /dev/null
+  let tpre = tstb - 0.1e-9
+  let diff = v(vx) - v(vr1)
+  meas tran dpre find diff at=$&tpre > /dev/null
+  let gain[case] = (dpre - dtrip[case])/0.005
+  let case = case + 1
+end
 
-  * a search that never changed its decision has no trip point
-  if ones > 0
-    if zeros > 0
-      let found = found + 1
+if found < 2
+  echo "the search found no trip point in one or both directions"
+  quit 1
+end
+if (abs(gain[0]) < 0.5) | (abs(gain[1]) < 0.5)
+  echo "vin does not reach the comparator inputs"
+  quit 1
+end
+
+if abs(dtrip[0]) > abs(dtrip[1])
+  let offset_mv = 1000*dtrip[0]
+else
+  let offset_mv = 1000*dtrip[1]
+end
+let d0 = 1000*dtrip[0]
+let d1 = 1000*dtrip[1]
+echo "trip at the inputs in mV, B1 kept $&d0, B1 dropped $&d1"
+
+* ---------------------------------------------------------------------------
+* Decision time and kick, 1 mV past the trip
+* ---------------------------------------------------------------------------
+* Each case is driven to the decision that changes out: case 0 from 1 to
+* 0, case 1 from 0 to 1.
+let decide = vector(2)
+let kick = vector(2)
+let sign = vector(2)
+let sign[0] = 1
+let sign[1] = -1
+let settled = 0
+let case = 0
+while case < 2
+  let bit = msbcase[case]
+  alterparam msb = $&bit
+  let mid = vtrip[case] + sign[case]*0.001/gain[case]
+  alterparam vin = $&mid
+  reset
+  tran 20p 70n
+  meas tran tstb when v(stb)=0.9 rise=2 > /dev/null
+  let tpre = tstb - 0.1e-9
+  let tend = tstb + 2e-9
+  let diff = v(vx) - v(vr1)
+  meas tran dpre find diff at=$&tpre > /dev/null
+  meas tran dmax max diff from=$&tstb to=$&tend > /dev/null
+  meas tran dmin min diff from=$&tstb to=$&tend > /dev/null
+  let kick[case] = abs(dmax - dpre)
+  if abs(dmin - dpre) > kick[case]
+    let kick[case] = abs(dmin - dpre)
+  end
+  meas tran final find v(out) at=69n > /dev/null
+  if case = 0
+    if final < 0.9
+      meas tran tdec when v(out)=0.9 fall=last from=$&tstb > /dev/null
+      let decide[case] = tdec - tstb
+      let settled = settled + 1
     end
+  else
+    if final > 0.9
+      meas tran tdec when v(out)=0.9 rise=last from=$&tstb > /dev/null
+      let decide[case] = tdec - tstb
+      let settled = settled + 1
+    end
+  end
+
+  * supply of the comparator alone, case 0
+  if case = 0
+    meas tran iquiet avg i(vicmp) from=44n to=48n > /dev/null
+    meas tran icycle avg i(vicmp) from=45n to=70n > /dev/null
+    meas tran vsupply find v(vdd) at=45n > /dev/null
   end
   let case = case + 1
 end
 
-if found = 2
-  if abs(trip[0]) > abs(trip[1])
-    let offset_mv = 1000*trip[0]
-  else
-    let offset_mv = 1000*trip[1]
-  end
-  print offset_mv
-end
-
-* ---------------------------------------------------------------------------
-* Decision time, 1 mV below the trip from below
-* ---------------------------------------------------------------------------
-if found < 2
-  echo no trip point in the search window
+if settled < 2
+  echo "a 1 mV input past the trip point did not change out"
   quit 1
 end
 
-alterparam lev8b = 1
-let mid = level[0] - 0.02
-alterparam vin = $&mid
-reset
-tran 20p 86n
-meas tran vxlow find v(vx) at=76n
-meas tran vrlow find v(vr1) at=76n
-let difflow = vxlow - vrlow
-let mid = level[0] + 0.02
-alterparam vin = $&mid
-reset
-tran 20p 86n
-meas tran vxhigh find v(vx) at=76n
-meas tran vrhigh find v(vr1) at=76n
-let diffhigh = vxhigh - vrhigh
-let gain = (diffhigh - difflow)/0.04
-let mid = level[0] - 0.02 + (trip[0] - difflow + 0.001)/gain
-alterparam vin = $&mid
-reset
-tran 20p 86n
-meas tran tstb2 when v(stb)=0.9 rise=2
-meas tran tdec when v(out)=0.9 fall=1 from=77n
-let decide_ns = 1e9*(tdec - tstb2)
+print offset_mv
+let decide_ns = 1e9*vecmax(decide)
 print decide_ns
+let kick_mv = 1000*vecmax(kick)
+print kick_mv
+let static_ua = -1e6*iquiet
+print static_ua
+let power_uw = -1e6*icycle*vsupply
+print power_uw
 .endc
 .end

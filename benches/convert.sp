@@ -120,6 +120,5 @@ let vcm_dc_ua   = -1e6 * vcm_ua
 let vrefl_dc_ua = -1e6 * vrefl_ua
 let vrefh_dc_ua = -1e6 * vrefh_ua
 print vref_dc_ua vcm_dc_ua vrefl_dc_ua vrefh_dc_ua
-rusage totaltime
 .endc
 .end

@@ -4,8 +4,9 @@
 * The including bench supplies vdda (VDD behind 1 ohm) and the stage-1 bit
 * lines s1_b3..s1_b0.
 
-* A charge tolerance of 0.1 pC halves the time points of the switching
-* phases; on the 1.2 pF of vx that is 0.1 mV of truncation error a step.
+* chgtol raises the charge floor of the truncation check to reltol x chgtol
+* = 0.1 fC (under 0.1 uV on vx). The default floor held the steps of small
+* gate nodes and doubled the time points of the switching phases.
 .options reltol=1e-3 chgtol=1e-13 klu
 
 * References behind 50 ohm

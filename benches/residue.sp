@@ -85,23 +85,21 @@ rvin vin_pin vin 500
 * Run and samples
 * ---------------------------------------------------------------------------
 .control
-save v(code) v(xcore.vout)
-tran 1n 9770n
+save v(xcore.vout)
+tran 1n 9560n
 
 compose residues values $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11 $&r12 $&r13 $&r14 $&r15 $&r16 $&r17 $&r18
 echo "reference $&vrefl_nominal $&vbase"
 
-* vout 5 ns before stage 2 samples it, and the code stage 2 made of it
+* vout 5 ns before stage 2 samples it. The logic's own k1 comes from the
+* idle stage-1 comparator here, so its output code is not read.
 let frame = 2
 while frame <= 18
   let t_hold = 555e-9 + 500e-9 * frame
-  let t_read = 760e-9 + 500e-9 * frame
   meas tran vout_held find v(xcore.vout) at=$&t_hold
-  meas tran code_read find v(code) at=$&t_read
   let vin_now = vbase + residues[frame - 2]
-  echo "sample $&frame $&vin_now $&vout_held $&code_read"
+  echo "sample $&frame $&vin_now $&vout_held"
   let frame = frame + 1
 end
-rusage totaltime
 .endc
 .end

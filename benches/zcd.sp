@@ -1,28 +1,38 @@
 zero-crossing detector on the stage-1 array
 * ---------------------------------------------------------------------------
-* zcd.sp   detector auto-zero, delay and time constant
+* zcd.sp   detector auto-zero, delay, run-up and supply step
 * ---------------------------------------------------------------------------
 
-.param rate = 25
-.param vin = 0.5
-.param topen = 100n
-.param step = 0
-.param shift = 0
-
-vdd vdd 0 {vdd}
+.param rate    = 25
+.param vin     = 0.5
+.param topen   = 100n
+.param step    = 0
+.param shift   = 0
+.param supstep = 0
+.param tstep   = 90n
 
 * ---------------------------------------------------------------------------
-* Bias stand-in for resamp, 5 uA into each diode, on its own supply
+* Supply and bias
 * ---------------------------------------------------------------------------
-vbias  vbsup 0 {vdd}
-ibn    vbsup vbn 5u
-xbn    vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp    vbp 0 5u
-xbp    vbp vbp vbsup vbsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* The detector has its own ammeter so that zcd_ua leaves resamp out
+vdd    vddsrc 0      {vdd}
+vsup   vddstep vddsrc pwl(0 0 {tstep} 0 {tstep+1n} {supstep})
+rvdd   vddstep vdd   1
+vmeas  vdd    vddz   0
+
+* Real bias from resamp with its ramp steered to dump and held at vrefl_s
+vrh    vrefhsrc 0    {vrefh}
+rrh    vrefhsrc vrefh 50
+vrl    vreflsrc 0    {vrefl}
+rrl    vreflsrc vrefls 50
+vpre   vpre   0      0.25
+xres   vdd 0 vrefh rsvout vrefls vpre det vdd 0 0 vbn vbp resamp
 
 * ---------------------------------------------------------------------------
 * vcm_s stand-in and top-plate switch
 * ---------------------------------------------------------------------------
+
 vcm    vcmsrc 0 {vcm}
 rcm    vcmsrc vcms 2k
 ccm    vcms   0 5p
@@ -37,8 +47,9 @@ xazb   azd 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Stage-1 array
 * ---------------------------------------------------------------------------
-* Track vin, then B1..B4 trials that swing vx about 0.2 V each way, then
-* k1 = 7 with the dummy to VSS at 200 ns. step moves the dummy plate after
+
+* Track vin, B1..B4 trials that swing vx about 0.2 V each way, then k1 = 7
+* with the dummy to VSS at 200 ns. step moves the dummy plate after the
 * auto-zero for the small-signal test.
 xarray vx b8 b4 b2 b1 bd vout caparray
 vb8    b8s 0 pwl(0 {vin} {shift+102.5n} {vin} {shift+103.5n} {vref} {shift+127.5n} {vref} {shift+128.5n} 0)
@@ -60,100 +71,185 @@ rramp  vramps vout 100
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-xdut   vdd 0 vx det az vbn vbp zcd
-cdet   det 0 5f
+
+xdut   vddz 0 vx det az vbn vbp zcd
 
 .control
 set num_threads=1
-save v(vx) v(det) v(xdut.in1) v(xdut.out2) i(vdd)
-
-let delay_fast = 0
-let delay_low = 0
-let insettle = 0
+save v(vx) v(det) v(xdut.sense) v(xdut.firsta) v(xdut.firstb) i(vmeas)
 
 * ---------------------------------------------------------------------------
 * Auto-zero settling against a long auto-zero
 * ---------------------------------------------------------------------------
+
 alterparam topen = 600n
 reset
 tran 50p 603n
-meas tran inlong find v(xdut.in1) at=601.5n
-let insettle = inlong
+let inlong = -100
+meas tran inlong find v(xdut.sense) at=601.5n
 alterparam topen = 100n
 reset
 tran 50p 103n
-meas tran inshort find v(xdut.in1) at=101.5n
-let autozero_settle_mv = 1000*abs(inshort - insettle)
-print autozero_settle_mv
+let inshort = -100
+meas tran inshort find v(xdut.sense) at=101.5n
+if inlong > -100 & inshort > -100
+  let autozero_settle_mv = 1000*abs(inshort - inlong)
+  print autozero_settle_mv
+end
 
 * ---------------------------------------------------------------------------
-* Delay at 25 mV/ns, mid-range residue
+* Delay at 25 mV/ns, mid-range and lowest residue
 * ---------------------------------------------------------------------------
+
+* The lowest residue crosses at vout = 0.30 V, after a 2 ns run-up
 alterparam rate = 25
 reset
 tran 20p 300n
+let vxzero = -100
+let tcross = -1
+let tdet = -1
+let inmin = -100
 meas tran vxzero find v(vx) at=101.5n
 meas tran tcross when v(vx)=vxzero rise=1 from=226n
-meas tran tdet when v(det)=0.9 rise=1 from=226n
-let delay_ns = 1e9*(tdet - tcross)
-let delay_fast = delay_ns
-print delay_ns
+meas tran tdet when v(det)=0.9 rise=1 from=210n
+meas tran inmin min v(xdut.sense) from=100n to=300n
+let fastok = 0
+if vxzero > -100 & tcross > 0 & tdet > 0
+  let fastok = 1
+  let delay_ns = 1e9*(tdet - tcross)
+  print delay_ns
+end
+if inmin > -100
+  let input_min_mv = 1000*inmin
+  print input_min_mv
+end
 
-* ---------------------------------------------------------------------------
-* Delay at 25 mV/ns, lowest residue (vout target 0.30 V, 2 ns run-up)
-* ---------------------------------------------------------------------------
 alterparam vin = 0.4375
 reset
 tran 20p 300n
+let vxzero = -100
+let tcross = -1
+let tdet = -1
 meas tran vxzero find v(vx) at=101.5n
-meas tran tcross when v(vx)=vxzero rise=1 from=225.5n
-meas tran tdet when v(det)=0.9 rise=1 from=225.5n
-let delay_low = 1e9*(tdet - tcross)
+meas tran tcross when v(vx)=vxzero rise=1 from=225.2n
+meas tran tdet when v(det)=0.9 rise=1 from=210n
+if fastok > 0 & vxzero > -100 & tcross > 0 & tdet > 0
+  let delay_low = 1e9*(tdet - tcross)
+  let runup_shortfall_ps = abs(1000*(delay_ns - delay_low))
+  print runup_shortfall_ps
+end
 alterparam vin = 0.5
 
 * ---------------------------------------------------------------------------
-* Small-signal step after auto-zero, 63 % time of inverter 2
+* Small-signal step after auto-zero
 * ---------------------------------------------------------------------------
+
 * A 5 mV step on the dummy plate at 110 ns moves vx by about 0.27 mV and
-* keeps both gain stages linear. Trials and ramp are moved past the end.
+* keeps stage 1 linear. Trials and ramp are moved past the end. tau_ns is
+* the 63 % time of the stage-1 differential output.
 alterparam shift = 1u
 alterparam step = 0.005
 reset
 tran 5p 120n
-meas tran out2before find v(xdut.out2) at=109.9n
-meas tran out2after find v(xdut.out2) at=119n
-let out2mark = out2before + 0.632*(out2after - out2before)
-meas tran tmark when v(xdut.out2)=out2mark cross=1 from=110n
-let tau_ns = 1e9*(tmark - 110.005n)
-print tau_ns
+let before = -100
+let after = -100
+let tmark = -1
+let first = v(xdut.firsta) - v(xdut.firstb)
+meas tran before find first at=109.9n
+meas tran after find first at=119n
+if before > -100 & after > -100
+  let mark = before + 0.632*(after - before)
+  meas tran tmark when first=mark cross=1 from=110n
+  if tmark > 0
+    let tau_ns = 1e9*(tmark - 110.005n)
+    print tau_ns
+  end
+end
 alterparam step = 0
 alterparam shift = 0
 
 * ---------------------------------------------------------------------------
-* Delay at 4.5 mV/ns and supply current at 12 mV/ns
+* Delay at 4.5 mV/ns, mid-range and lowest residue
 * ---------------------------------------------------------------------------
+
 alterparam rate = 4.5
 reset
 tran 20p 400n
+let vxzero = -100
+let tcross = -1
+let tdet = -1
 meas tran vxzero find v(vx) at=101.5n
 meas tran tcross when v(vx)=vxzero rise=1 from=226n
-meas tran tdet when v(det)=0.9 rise=1 from=226n
-let delay_slow_ns = 1e9*(tdet - tcross)
-print delay_slow_ns
+meas tran tdet when v(det)=0.9 rise=1 from=210n
+let slowok = 0
+if vxzero > -100 & tcross > 0 & tdet > 0
+  let slowok = 1
+  let delay_slow_ns = 1e9*(tdet - tcross)
+  print delay_slow_ns
+end
+
+alterparam vin = 0.4375
+reset
+tran 20p 400n
+let vxzero = -100
+let tcross = -1
+let tdet = -1
+meas tran vxzero find v(vx) at=101.5n
+meas tran tcross when v(vx)=vxzero rise=1 from=225.2n
+meas tran tdet when v(det)=0.9 rise=1 from=210n
+if slowok > 0 & vxzero > -100 & tcross > 0 & tdet > 0
+  let delay_slow_low = 1e9*(tdet - tcross)
+  let runup_shortfall_slow_ps = abs(1000*(delay_slow_ns - delay_slow_low))
+  print runup_shortfall_slow_ps
+end
+alterparam vin = 0.5
+
+* ---------------------------------------------------------------------------
+* Supply current and trip point at 12 mV/ns
+* ---------------------------------------------------------------------------
 
 alterparam rate = 12
 reset
 tran 20p 500n
-meas tran ivdd avg i(vdd) from=0 to=500n
-let zcd_ua = -1e6*ivdd
-print zcd_ua
+let ivdd = -1
+let vxzero = -100
+let tdet = -1
+meas tran ivdd avg i(vmeas) from=0 to=500n
 meas tran vxzero find v(vx) at=101.5n
-meas tran tcross when v(vx)=vxzero rise=1 from=226n
-meas tran tdet when v(det)=0.9 rise=1 from=226n
-let delay_mid = 1e9*(tdet - tcross)
+meas tran tdet when v(det)=0.9 rise=1 from=210n
+if ivdd > -1
+  let zcd_ua = 1e6*ivdd
+  print zcd_ua
+end
+let tripok = 0
+if vxzero > -100 & tdet > 0
+  let vxtrip = -100
+  meas tran vxtrip find v(vx) at=$&tdet
+  if vxtrip > -100
+    let tripok = 1
+    let trip = vxtrip - vxzero
+  end
+end
 
-* Shortfall of the 2 ns run-up against the settled delay, both at 25 mV/ns
-let runup_shortfall_ps = 1000*(delay_fast - delay_low)
-print runup_shortfall_ps
+* ---------------------------------------------------------------------------
+* Trip point after a 50 mV supply step during auto-zero
+* ---------------------------------------------------------------------------
+
+alterparam supstep = 0.05
+reset
+tran 20p 500n
+let vxzero = -100
+let tdet = -1
+meas tran vxzero find v(vx) at=101.5n
+meas tran tdet when v(det)=0.9 rise=1 from=210n
+if tripok > 0 & vxzero > -100 & tdet > 0
+  let vxtrip = -100
+  meas tran vxtrip find v(vx) at=$&tdet
+  if vxtrip > -100
+    let vdd_step_mv = 1000*abs(vxtrip - vxzero - trip)
+    print vdd_step_mv
+  end
+end
+alterparam supstep = 0
 .endc
 .end

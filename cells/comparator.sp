@@ -1,59 +1,75 @@
 * ---------------------------------------------------------------------------
-* comparator.sp   PMOS-input StrongARM with SR latch
+* comparator.sp   biased preamplifier, StrongARM and SR latch
 * ---------------------------------------------------------------------------
 
-.subckt comparator VDD VSS inp inn stb out
+.subckt comparator VDD VSS vbp inp inn stb out
 
 * ---------------------------------------------------------------------------
-* Strobe driver
+* Preamplifier
 * ---------------------------------------------------------------------------
-* stbb low opens the tail and releases the reset devices
-xstbinv  stb    VSS VSS VDD VDD stbb    sky130_fd_sc_hd__inv_2
+* Tail, two 5 uA mirror units of the vbp diode
+xtl1     ptail  vbp   VDD   VDD   sky130_fd_pr__pfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xtl2     ptail  vbp   VDD   VDD   sky130_fd_pr__pfet_01v8     w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* Input pair, four 8 x 1 um lvt units a side. A regular pair would need the
+* tail at 1.58 V at ss -40 C, leaving the tail source in triode at 1.71 V.
+* Wells go to VDD on purpose: the body effect lifts the tail by about
+* 0.15 V, which the pair needs over the load at ff 105 C.
+xip1     prem   inp   ptail VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+xip2     prem   inp   ptail VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+xip3     prem   inp   ptail VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+xip4     prem   inp   ptail VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+xin1     prep   inn   ptail VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+xin2     prep   inn   ptail VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+xin3     prep   inn   ptail VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+xin4     prep   inn   ptail VDD   sky130_fd_pr__pfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* lvt diode loads in strong inversion for a gain near 2.5. Regular loads
+* sit at 0.82 to 0.9 V, which puts the input pair in triode at ff 105 C.
+xlp      prep   prep  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1   l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xlm      prem   prem  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1   l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
-* Tail and input pair
+* Strobe buffer
 * ---------------------------------------------------------------------------
-* Tail wide enough to settle the integration phase within 1 ns
-xtail    tail   stbb VDD  VDD  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Input pair, four 3 x 1 um units a side, regular PMOS on purpose. Its
-* vth0 mismatch slope is 5.9 mV um against 10.9 for the lvt device, so
-* 12 um2 a side gives 2.4 mV sigma for the pair where lvt would need 33 um2
-* and three times the kick on vx. Wells on the tail node.
-xinp1    drp    inp  tail tail sky130_fd_pr__pfet_01v8     w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinp2    drp    inp  tail tail sky130_fd_pr__pfet_01v8     w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinp3    drp    inp  tail tail sky130_fd_pr__pfet_01v8     w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinp4    drp    inp  tail tail sky130_fd_pr__pfet_01v8     w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn1    drn    inn  tail tail sky130_fd_pr__pfet_01v8     w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn2    drn    inn  tail tail sky130_fd_pr__pfet_01v8     w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn3    drn    inn  tail tail sky130_fd_pr__pfet_01v8     w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn4    drn    inn  tail tail sky130_fd_pr__pfet_01v8     w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xstbbuf  stb    VSS VSS VDD VDD clk  sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
+* StrongARM
+* ---------------------------------------------------------------------------
+* lvt NMOS input: the preamplifier output sits one lvt diode above VSS, so
+* this pair starts with the overdrive of the loads at every corner
+xsat     sat    clk   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16  pd=8.58  ps=8.58
+xsap     dp     prep  sat   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsam     dm     prem  sat   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
+
 * Regenerative pairs
-* ---------------------------------------------------------------------------
-* keep rises when inp is above inn. Small devices keep the load on drp and
-* drn low, and their offset is divided by the integration gain.
-xlpk     keep   drop drn  VDD  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlpd     drop   keep drp  VDD  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlnk     keep   drop VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlnd     drop   keep VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrnp     op     om    dp    VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
+xrnm     om     op    dm    VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
+xrpp     op     om    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
+xrpm     om     op    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
 
-* Reset to VSS, sized to clear the nodes within 2 ns
-xrsp     drp    stbb VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsn     drn    stbb VSS  VSS  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsk     keep   stbb VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrsd     drop   stbb VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Reset to VDD
+xstp     op     clk   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
+xstm     om     clk   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
+xsdp     dp     clk   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
+xsdm     dm     clk   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
 * SR latch and output
 * ---------------------------------------------------------------------------
-xnorq    drop   qb   VSS VSS VDD VDD q   sky130_fd_sc_hd__nor2_1
-xnorqb   keep   q    VSS VSS VDD VDD qb  sky130_fd_sc_hd__nor2_1
-xoutinv  qb     VSS VSS VDD VDD out      sky130_fd_sc_hd__inv_2
+* Inverters keep the latch state off op and om. Loaded directly, the NAND
+* input capacitance followed the previous decision and gave a few mV of
+* memory at the StrongARM.
+xsip     op     VSS VSS VDD VDD setp       sky130_fd_sc_hd__inv_1
+xsim     om     VSS VSS VDD VDD setm       sky130_fd_sc_hd__inv_1
+xnq      setm   qb    VSS VSS VDD VDD q    sky130_fd_sc_hd__nor2_1
+xnqb     setp   q     VSS VSS VDD VDD qb   sky130_fd_sc_hd__nor2_1
+xoutinv  qb     VSS VSS VDD VDD out        sky130_fd_sc_hd__inv_2
 
 * Estimated wiring
-cwdrp    drp    VSS 4f
-cwdrn    drn    VSS 4f
-cwtail   tail   VSS 6f
+cwprep   prep   VSS 3f
+cwprem   prem   VSS 3f
+cwtail   ptail  VSS 4f
+cwsat    sat    VSS 2f
 .ends comparator

@@ -1,6 +1,7 @@
 * ---------------------------------------------------------------------------
 * timing.sp   ordered switch controls and comparator strobes
 * ---------------------------------------------------------------------------
+* Written by scripts/timing/mk_timing.sh; edit that script, not this file.
 * Every delay discharges (or charges) a MIM capacitor with a 5 uA mirror of
 * the bias (w=2 l=2 NMOS, w=4 l=2 PMOS) and ends where a kit inverter
 * crosses, so it scales as C VDD / 2I. The switch devices are minimum size

@@ -40,7 +40,7 @@ module beazc_logic (
   } control_t;
 
   // tracking, vout held, stage 2 tracking vout
-  localparam control_t RESET_CONTROL = {1'b1, 1'b1, 4'd0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0,
+  localparam control_t RESET_CONTROL = {1'b1, 1'b1, 4'd0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0,
                                         1'b1, 1'b1, 7'd0, 1'b0};
 
   // Frame position and decisions
@@ -57,7 +57,10 @@ module beazc_logic (
     c            = '0;
     c.s1_top     = h <= 3;
     c.s1_track   = h <= 3;
-    c.s1_half    = h <= 7;
+    // The dummy moves to VCM only with the B1 trial: at h0 the DAC is still
+    // enabled for a moment, and a dummy step there would move vx and vout
+    // before stage 2 has sampled.
+    c.s1_half    = (h >= 4) && (h <= 7);
     c.amp_hold   = h <= 7;
     c.amp_preset = h == 8;
     c.amp_run    = h >= 9;

@@ -79,13 +79,12 @@ proc codes::read_samples {path} {
     return $samples
 }
 
-# Analysis time that ngspice reported, in minutes
-proc codes::run_minutes {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
-        error "no analysis time in $path"
+# Minutes from writing the deck (run.sp) to now, for a post script that
+# runs straight after its simulation
+proc codes::run_minutes {folder} {
+    set deck [file join $folder run.sp]
+    if {![file exists $deck]} {
+        error "no deck at $deck"
     }
-    return [expr {$seconds / 60.0}]
+    return [expr {([clock seconds] - [file mtime $deck]) / 60.0}]
 }

@@ -33,4 +33,4 @@ foreach sample $samples ideal $ideals {
 puts [format "common offset %+.2f LSB" $offset]
 
 puts "code_error_lsb = [format %.3f $worst]"
-puts "run_minutes = [format %.2f [codes::run_minutes $log]]"
+puts "run_minutes = [format %.2f [codes::run_minutes $folder]]"

@@ -17,7 +17,7 @@ if {[llength $reference] != 1} {
 }
 lassign [lindex $reference 0] vrefl vbase
 
-set samples [codes::read_records $log sample 4]
+set samples [codes::read_records $log sample 3]
 if {[llength $samples] != $expected} {
     puts stderr "residue: expected $expected samples in $log, found [llength $samples]"
     exit 1
@@ -27,20 +27,20 @@ if {[llength $samples] != $expected} {
 set outputs {}
 set ideals {}
 foreach sample $samples {
-    lassign $sample frame vin vout code
+    lassign $sample frame vin vout
     lappend outputs $vout
     lappend ideals [expr {$vrefl + $gain * ($vin - $vbase)}]
 }
 lassign [codes::error_after_offset $outputs $ideals] offset worst
 
-puts [format "%-6s %-10s %-10s %-10s %-6s %-9s" frame vin_V vout_V ideal_V code error_mV]
+puts [format "%-6s %-10s %-10s %-10s %-9s" frame vin_V vout_V ideal_V error_mV]
 foreach sample $samples ideal $ideals {
-    lassign $sample frame vin vout code
-    puts [format "%-6d %-10.6f %-10.6f %-10.6f %-6d %+8.3f" [expr {int($frame)}] $vin $vout $ideal \
-        [expr {int(round($code))}] [expr {1000.0 * ($vout - $ideal - $offset)}]]
+    lassign $sample frame vin vout
+    puts [format "%-6d %-10.6f %-10.6f %-10.6f %+8.3f" [expr {int($frame)}] $vin $vout $ideal \
+        [expr {1000.0 * ($vout - $ideal - $offset)}]]
 }
 puts [format "constant removed %+.3f mV at vout" [expr {1000.0 * $offset}]]
 
 puts "linearity_mv = [format %.4f [expr {1000.0 * $worst}]]"
 puts "offset_in_mv = [format %.4f [expr {1000.0 * $offset / $gain}]]"
-puts "run_minutes = [format %.2f [codes::run_minutes $log]]"
+puts "run_minutes = [format %.2f [codes::run_minutes $folder]]"

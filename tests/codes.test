@@ -80,15 +80,26 @@ test read-missing {a missing log fails} -body {
     codes::read_samples [file join $here cases no_such.log]
 } -returnCodes error -match glob -result {*no log*}
 
-test minutes {analysis time in minutes} -body {
-    codes::run_minutes [file join $here cases convert_six.log]
-} -result 1.5
+test minutes {minutes since the deck was written} -body {
+    set folder [tcltest::makeDirectory minutes]
+    set deck [tcltest::makeFile "* deck\n" run.sp $folder]
+    file mtime $deck [expr {[clock seconds] - 90}]
+    set minutes [codes::run_minutes $folder]
+    expr {$minutes >= 1.5 && $minutes < 1.6}
+} -cleanup {
+    tcltest::removeDirectory minutes
+} -result 1
+
+test minutes-missing {a folder without its deck fails} -body {
+    codes::run_minutes [file join $here cases]
+} -returnCodes error -match glob -result {*no deck*}
 
 # Whole post script
 proc post {log} {
     set folder [file join [tcltest::temporaryDirectory] post_[incr ::post_count]]
     file mkdir $folder
     file copy -force $log [file join $folder run.log]
+    close [open [file join $folder run.sp] w]
     try {
         exec tclsh [file join $::here .. scripts convert_post.tcl] $folder
     } finally {

@@ -26,10 +26,10 @@ proc residue_log {constant_mv bump_mv bump_index {count 17} {reference 1}} {
         if {$index == $bump_index} {
             set vout [expr {$vout + $bump_mv / 1000.0}]
         }
-        puts $handle "sample [expr {$index + 2}] [expr {0.4375 + $residue}] $vout [expr {448 + int(floor(1024 * $residue))}]"
+        puts $handle "sample [expr {$index + 2}] [expr {0.4375 + $residue}] $vout"
     }
-    puts $handle "Total analysis time (seconds) = 120"
     close $handle
+    close [open [file join $folder run.sp] w]
     return $folder
 }
 set log_count 0

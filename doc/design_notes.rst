@@ -1,0 +1,94 @@
+===================
+beazc design notes
+===================
+
+Each note records a design failure met while building beazc, its cause and
+the fix taken. Notes are grouped by block.
+
+1. Converter and logic
+======================
+
+1.1 Dummy plate moved while stage 2 sampled
+-------------------------------------------
+
+The first logic raised ``s1_half`` at h0. The stage-1 DAC enable falls only
+when the input gates are ordered to close, so for a moment the dummy plate
+went from VSS to VCM. vx rose by about 27 mV and vout by about 9 mV just as
+the stage-2 top plate opened (``convert`` at tt, schematic). ``s1_half`` now
+rises with the B1 trial at h4, when the DAC is enabled again, and stays low
+through tracking.
+
+1.2 A falling edge first after reset
+------------------------------------
+
+The two register banks of the logic leave reset independently. When the
+falling edge came first, it played half-cycle h19 (ramp running, input gates
+open) before frame 0. The falling bank now keeps the reset word until the
+rising bank has started frame 0 (``tests/logic_frame_tb.sv``).
+
+1.3 Converter runs far over budget
+----------------------------------
+
+The first ``convert`` deck asked for ``tran 0.1n``, which also sets the largest
+time step to 0.1 ns, and the run did not finish in 15 minutes. With a 1 ns
+step, a charge floor of 0.1 fC in the truncation check (``chgtol=1e-13``
+with ``reltol=1e-3``) and the KLU solver,
+the same deck ran in about 5 minutes at tt. Half of the remaining time points
+come from the switching phases h0 to h9.
+
+2. Stage 1 and references
+=========================
+
+2.1 lvt PMOS weak at ss_cold
+----------------------------
+
+With 1 V on the gate and its body at VDD, the lvt PMOS of the input gate
+measured about 17 kohm um at ss_cold, and an NMOS-only gate stalled near
+0.8 V. The PMOS of each input gate is 12 times the NMOS width, and the VREF
+switch of the MSB group is a 16 um lvt PMOS (``sar1_dac`` bench).
+
+2.2 Filter time constants too long
+----------------------------------
+
+The first vcm_s and vrefl_s filters gave 12.2 and 11.4 ns at tt, because the
+50 ohm pin and the 2.7 pF sampling load add to the RC. Shorter res_high_po
+strips give 10.1 and 10.6 ns (``refs`` bench).
+
+3. Comparator
+=============
+
+3.1 Kickback through unequal node impedances
+--------------------------------------------
+
+The first comparator had a 12 um2 PMOS pair whose wells sat on the tail
+node, so the strobe kicked both inputs by 150 to 190 mV. vx reaches that
+kick through the DAC switches of its bottom plates, while vr1's capacitors
+go straight to VSS, so the two kicks differed by about 30 mV for the first
+100 ps. In ``convert`` at tt the fourth stage-1 decision flipped with 24 mV
+at the input. The bench of the first cut drove the array through plain
+resistors and did not show it.
+
+4. Residue amplifier
+====================
+
+4.1 Stage-2 tracking switch
+---------------------------
+
+A wide lvt transmission gate was tried first for the stage-2 tracking path.
+Its on-resistance rose 3 times at tt and 7 times at ss_cold in mid-range,
+where both devices are weak. A bootstrapped lvt NMOS holds the spread to 14
+to 23 % (``sar2_dac`` bench).
+
+4.2 lvt PMOS below 0.35 um
+--------------------------
+
+The kit's pfet_01v8_lvt has no model bin below l = 0.35 um, so a 0.15 um
+device stopped the simulation. Every lvt PMOS is drawn at 0.35 um or longer.
+
+4.3 Detector input stage without gain
+-------------------------------------
+
+A plain inverter starved at both rails has its transconductance degenerated
+by the starving devices, so its pole sat at several ns. The detector uses
+NMOS-input stages with a PMOS bias source and a res_high_po load to a
+replica node instead.
