@@ -44,17 +44,18 @@ cdet   vx 0 20f
 * ---------------------------------------------------------------------------
 * Controls
 * ---------------------------------------------------------------------------
-* Track, top plate opens at 20 ns, input gates at 22 ns, B1 trial on en at
-* 24 ns, B2 trial at 49 ns. msb is the B1 bit kept for the B2 trial.
-vtop   top  0 pwl(0 {vdd} 20n {vdd} 21n 0)
-vtrk   trk  0 pwl(0 {vdd} 22n {vdd} 23n 0)
-ven    en   0 pwl(0 0 24n 0 25n {vdd})
-vb3    b3   0 pwl(0 {vdd} 49n {vdd} 50n {msb*vdd})
-vb2    b2   0 pwl(0 0 49n 0 50n {vdd})
+* Track from the operating point, top plate opens at 5 ns, input gates at
+* 7 ns, B1 trial on en at 9 ns, B2 trial at 34 ns. msb is the B1 bit kept
+* for the B2 trial.
+vtop   top  0 pwl(0 {vdd} 5n {vdd} 6n 0)
+vtrk   trk  0 pwl(0 {vdd} 7n {vdd} 8n 0)
+ven    en   0 pwl(0 0 9n 0 10n {vdd})
+vb3    b3   0 pwl(0 {vdd} 34n {vdd} 35n {msb*vdd})
+vb2    b2   0 pwl(0 0 34n 0 35n {vdd})
 vhalf  half 0 {vdd}
 
 * Strobes 10.5 ns after each trial edge, 5 ns long, through a kit buffer
-vstbd  stbd 0 pwl(0 0 34.5n 0 35.5n {vdd} 39.5n {vdd} 40.5n 0 59.5n 0 60.5n {vdd} 64.5n {vdd} 65.5n 0)
+vstbd  stbd 0 pwl(0 0 19.5n 0 20.5n {vdd} 24.5n {vdd} 25.5n 0 44.5n 0 45.5n {vdd} 49.5n {vdd} 50.5n 0)
 xstbb  stbd 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
 cwstb  stb  0 10f
 
@@ -89,6 +90,24 @@ let dtrip = vector(2)
 let gain = vector(2)
 let found = 0
 let window = 0.03
+let decide = vector(2)
+let kick = vector(2)
+let sign = vector(2)
+let sign[0] = 1
+let sign[1] = -1
+let settled = 0
+let iquiet = 0
+let icycle = 0
+let vsupply = 0
+let bit = 0
+let mid = 0
+let lo = 0
+let hi = 0
+let ones = 0
+let zeros = 0
+let k = 0
+let tpre = 0
+let tend = 0
 
 let case = 0
 while case < 2
@@ -103,8 +122,8 @@ while case < 2
     let mid = (lo + hi)/2
     alterparam vin = $&mid
     reset
-    tran 20p 70n
-    meas tran keep find v(out) at=69n > /dev/null
+    tran 20p 55n
+    meas tran keep find v(out) at=54n > /dev/null
     if keep > 0.9
       let hi = mid
       let ones = ones + 1
@@ -123,7 +142,7 @@ while case < 2
   let vtrip[case] = mid
   alterparam vin = $&mid
   reset
-  tran 20p 70n
+  tran 20p 55n
   meas tran tstb when v(stb)=0.9 rise=2 > /dev/null
   let tpre = tstb - 0.1e-9
   let diff = v(vx) - v(vr1)
@@ -132,7 +151,7 @@ while case < 2
   let mid = mid + 0.005
   alterparam vin = $&mid
   reset
-  tran 20p 70n
+  tran 20p 55n
   meas tran tstb when v(stb)=0.9 rise=2 > /dev/null
   let tpre = tstb - 0.1e-9
   let diff = v(vx) - v(vr1)
@@ -150,11 +169,6 @@ if (abs(gain[0]) < 0.5) | (abs(gain[1]) < 0.5)
   quit 1
 end
 
-if abs(dtrip[0]) > abs(dtrip[1])
-  let offset_mv = 1000*dtrip[0]
-else
-  let offset_mv = 1000*dtrip[1]
-end
 let d0 = 1000*dtrip[0]
 let d1 = 1000*dtrip[1]
 echo "trip at the inputs in mV, B1 kept $&d0, B1 dropped $&d1"
@@ -164,12 +178,6 @@ echo "trip at the inputs in mV, B1 kept $&d0, B1 dropped $&d1"
 * ---------------------------------------------------------------------------
 * Each case is driven to the decision that changes out: case 0 from 1 to
 * 0, case 1 from 0 to 1.
-let decide = vector(2)
-let kick = vector(2)
-let sign = vector(2)
-let sign[0] = 1
-let sign[1] = -1
-let settled = 0
 let case = 0
 while case < 2
   let bit = msbcase[case]
@@ -177,7 +185,7 @@ while case < 2
   let mid = vtrip[case] + sign[case]*0.001/gain[case]
   alterparam vin = $&mid
   reset
-  tran 20p 70n
+  tran 20p 55n
   meas tran tstb when v(stb)=0.9 rise=2 > /dev/null
   let tpre = tstb - 0.1e-9
   let tend = tstb + 2e-9
@@ -189,7 +197,7 @@ while case < 2
   if abs(dmin - dpre) > kick[case]
     let kick[case] = abs(dmin - dpre)
   end
-  meas tran final find v(out) at=69n > /dev/null
+  meas tran final find v(out) at=54n > /dev/null
   if case = 0
     if final < 0.9
       meas tran tdec when v(out)=0.9 fall=last from=$&tstb > /dev/null
@@ -206,9 +214,12 @@ while case < 2
 
   * supply of the comparator alone, case 0
   if case = 0
-    meas tran iquiet avg i(vicmp) from=44n to=48n > /dev/null
-    meas tran icycle avg i(vicmp) from=45n to=70n > /dev/null
-    meas tran vsupply find v(vdd) at=45n > /dev/null
+    meas tran iq avg i(vicmp) from=29n to=33n > /dev/null
+    meas tran ic avg i(vicmp) from=30n to=55n > /dev/null
+    meas tran vs find v(vdd) at=30n > /dev/null
+    let iquiet = iq
+    let icycle = ic
+    let vsupply = vs
   end
   let case = case + 1
 end
@@ -218,14 +229,19 @@ if settled < 2
   quit 1
 end
 
+if abs(dtrip[0]) > abs(dtrip[1])
+  let offset_mv = 1000*dtrip[0]
+else
+  let offset_mv = 1000*dtrip[1]
+end
 print offset_mv
 let decide_ns = 1e9*vecmax(decide)
 print decide_ns
 let kick_mv = 1000*vecmax(kick)
 print kick_mv
-let static_ua = -1e6*iquiet
+let static_ua = 1e6*iquiet
 print static_ua
-let power_uw = -1e6*icycle*vsupply
+let power_uw = 1e6*icycle*vsupply
 print power_uw
 .endc
 .end

@@ -76,7 +76,7 @@ xdut   vddz 0 vx det az vbn vbp zcd
 
 .control
 set num_threads=1
-save v(vx) v(det) v(xdut.sense) v(xdut.firsta) v(xdut.firstb) i(vmeas)
+save v(vx) v(det) v(xdut.in1) v(xdut.out2) i(vmeas)
 
 * ---------------------------------------------------------------------------
 * Auto-zero settling against a long auto-zero
@@ -86,14 +86,15 @@ alterparam topen = 600n
 reset
 tran 50p 603n
 let inlong = -100
-meas tran inlong find v(xdut.sense) at=601.5n
+meas tran inlong find v(xdut.in1) at=601.5n
+set azlong = $&inlong
 alterparam topen = 100n
 reset
 tran 50p 103n
 let inshort = -100
-meas tran inshort find v(xdut.sense) at=101.5n
-if inlong > -100 & inshort > -100
-  let autozero_settle_mv = 1000*abs(inshort - inlong)
+meas tran inshort find v(xdut.in1) at=101.5n
+if $azlong > -100 & inshort > -100
+  let autozero_settle_mv = 1000*abs(inshort - $azlong)
   print autozero_settle_mv
 end
 
@@ -112,11 +113,11 @@ let inmin = -100
 meas tran vxzero find v(vx) at=101.5n
 meas tran tcross when v(vx)=vxzero rise=1 from=226n
 meas tran tdet when v(det)=0.9 rise=1 from=210n
-meas tran inmin min v(xdut.sense) from=100n to=300n
-let fastok = 0
+meas tran inmin min v(xdut.in1) from=100n to=300n
+set fastdelay = -1000
 if vxzero > -100 & tcross > 0 & tdet > 0
-  let fastok = 1
   let delay_ns = 1e9*(tdet - tcross)
+  set fastdelay = $&delay_ns
   print delay_ns
 end
 if inmin > -100
@@ -133,9 +134,9 @@ let tdet = -1
 meas tran vxzero find v(vx) at=101.5n
 meas tran tcross when v(vx)=vxzero rise=1 from=225.2n
 meas tran tdet when v(det)=0.9 rise=1 from=210n
-if fastok > 0 & vxzero > -100 & tcross > 0 & tdet > 0
+if $fastdelay > -1000 & vxzero > -100 & tcross > 0 & tdet > 0
   let delay_low = 1e9*(tdet - tcross)
-  let runup_shortfall_ps = abs(1000*(delay_ns - delay_low))
+  let runup_shortfall_ps = abs(1000*($fastdelay - delay_low))
   print runup_shortfall_ps
 end
 alterparam vin = 0.5
@@ -145,8 +146,8 @@ alterparam vin = 0.5
 * ---------------------------------------------------------------------------
 
 * A 5 mV step on the dummy plate at 110 ns moves vx by about 0.27 mV and
-* keeps stage 1 linear. Trials and ramp are moved past the end. tau_ns is
-* the 63 % time of the stage-1 differential output.
+* keeps both gain stages linear. Trials and ramp are moved past the end.
+* tau_ns is the 63 % time of inverter 2.
 alterparam shift = 1u
 alterparam step = 0.005
 reset
@@ -154,12 +155,11 @@ tran 5p 120n
 let before = -100
 let after = -100
 let tmark = -1
-let first = v(xdut.firsta) - v(xdut.firstb)
-meas tran before find first at=109.9n
-meas tran after find first at=119n
+meas tran before find v(xdut.out2) at=109.9n
+meas tran after find v(xdut.out2) at=119n
 if before > -100 & after > -100
   let mark = before + 0.632*(after - before)
-  meas tran tmark when first=mark cross=1 from=110n
+  meas tran tmark when v(xdut.out2)=mark cross=1 from=110n
   if tmark > 0
     let tau_ns = 1e9*(tmark - 110.005n)
     print tau_ns
@@ -181,10 +181,10 @@ let tdet = -1
 meas tran vxzero find v(vx) at=101.5n
 meas tran tcross when v(vx)=vxzero rise=1 from=226n
 meas tran tdet when v(det)=0.9 rise=1 from=210n
-let slowok = 0
+set slowdelay = -1000
 if vxzero > -100 & tcross > 0 & tdet > 0
-  let slowok = 1
   let delay_slow_ns = 1e9*(tdet - tcross)
+  set slowdelay = $&delay_slow_ns
   print delay_slow_ns
 end
 
@@ -197,9 +197,9 @@ let tdet = -1
 meas tran vxzero find v(vx) at=101.5n
 meas tran tcross when v(vx)=vxzero rise=1 from=225.2n
 meas tran tdet when v(det)=0.9 rise=1 from=210n
-if slowok > 0 & vxzero > -100 & tcross > 0 & tdet > 0
+if $slowdelay > -1000 & vxzero > -100 & tcross > 0 & tdet > 0
   let delay_slow_low = 1e9*(tdet - tcross)
-  let runup_shortfall_slow_ps = abs(1000*(delay_slow_ns - delay_slow_low))
+  let runup_shortfall_slow_ps = abs(1000*($slowdelay - delay_slow_low))
   print runup_shortfall_slow_ps
 end
 alterparam vin = 0.5
@@ -221,13 +221,13 @@ if ivdd > -1
   let zcd_ua = 1e6*ivdd
   print zcd_ua
 end
-let tripok = 0
+set trip = -1000
 if vxzero > -100 & tdet > 0
   let vxtrip = -100
   meas tran vxtrip find v(vx) at=$&tdet
   if vxtrip > -100
-    let tripok = 1
-    let trip = vxtrip - vxzero
+    let tripmv = 1000*(vxtrip - vxzero)
+    set trip = $&tripmv
   end
 end
 
@@ -242,11 +242,11 @@ let vxzero = -100
 let tdet = -1
 meas tran vxzero find v(vx) at=101.5n
 meas tran tdet when v(det)=0.9 rise=1 from=210n
-if tripok > 0 & vxzero > -100 & tdet > 0
+if $trip > -1000 & vxzero > -100 & tdet > 0
   let vxtrip = -100
   meas tran vxtrip find v(vx) at=$&tdet
   if vxtrip > -100
-    let vdd_step_mv = 1000*abs(vxtrip - vxzero - trip)
+    let vdd_step_mv = abs(1000*(vxtrip - vxzero) - $trip)
     print vdd_step_mv
   end
 end

@@ -64,13 +64,13 @@ xtiming   VDD VSS vbn vbp s1_top_b s1_track_b cmp1_en_b s2_top_b s2_track_b cmp2
 xcaps     vx p8 p4 p2 p1 pd vout caparray
 xdac1     VDD VSS VIN VREF VCM vcm_s vx vr1 p8 p4 p2 p1 pd s1_top_o s1_trk_o s1_en_o
 +         s1_b3_b s1_b2_b s1_b1_b s1_b0_b s1_half_b sar1_dac
-xcmp1     VDD VSS vr1 vx stb1 cmp1_q comparator
+xcmp1     VDD VSS vbp vr1 vx stb1 cmp1_q comparator
 xzcd      VDD VSS vx det az_o vbn vbp zcd
 
 * Stage 2
 xdac2     VDD VSS vout VREFL VREFH vcm_s top2 vr2 s2_top_o s2_trk_o s2_en_o
 +         s2_b6_b s2_b5_b s2_b4_b s2_b3_b s2_b2_b s2_b1_b s2_b0_b sar2_dac
-xcmp2     VDD VSS vr2 top2 stb2 cmp2_q comparator
+xcmp2     VDD VSS vbp vr2 top2 stb2 cmp2_q comparator
 
 * Decisions to the logic
 xout1     cmp1_q VSS VSS VDD VDD cmp1 sky130_fd_sc_hd__buf_2

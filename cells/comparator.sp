@@ -32,24 +32,27 @@ xlm      prem   prem  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1   l=2   ad=0.2
 * ---------------------------------------------------------------------------
 * Strobe buffer
 * ---------------------------------------------------------------------------
+* One buf_2 drives the tail switch and the four reset gates
 xstbbuf  stb    VSS VSS VDD VDD clk  sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
 * StrongARM
 * ---------------------------------------------------------------------------
-* lvt NMOS input: the preamplifier output sits one lvt diode above VSS, so
-* this pair starts with the overdrive of the loads at every corner
+* lvt NMOS input, 4 um2 a side so that its offset over the preamplifier
+* gain stays near 1.5 mV. The preamplifier output sits one lvt diode above
+* VSS (0.7 to 0.8 V), so this pair starts with the overdrive of the loads
+* at every corner.
 xsat     sat    clk   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16  pd=8.58  ps=8.58
 xsap     dp     prep  sat   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xsam     dm     prem  sat   VSS   sky130_fd_pr__nfet_01v8_lvt w=4   l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* Regenerative pairs
+* Regenerative pairs, minimum length on small nodes for fast regeneration
 xrnp     op     om    dp    VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
 xrnm     om     op    dm    VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
 xrpp     op     om    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
 xrpm     om     op    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
 
-* Reset to VDD
+* Reset to VDD, 1 um clears every node well within the reset phase
 xstp     op     clk   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
 xstm     om     clk   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
 xsdp     dp     clk   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58
@@ -58,9 +61,9 @@ xsdm     dm     clk   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.
 * ---------------------------------------------------------------------------
 * SR latch and output
 * ---------------------------------------------------------------------------
-* Inverters keep the latch state off op and om. Loaded directly, the NAND
-* input capacitance followed the previous decision and gave a few mV of
-* memory at the StrongARM.
+* Inverters keep the latch state off op and om. A gate input of the latch
+* loads op and om with a capacitance that follows the stored decision, which
+* would give the StrongARM a memory.
 xsip     op     VSS VSS VDD VDD setp       sky130_fd_sc_hd__inv_1
 xsim     om     VSS VSS VDD VDD setm       sky130_fd_sc_hd__inv_1
 xnq      setm   qb    VSS VSS VDD VDD q    sky130_fd_sc_hd__nor2_1
