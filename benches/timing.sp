@@ -71,7 +71,7 @@ ccp    cp  0 1p
 vcn    cns 0 0.5
 rcn    cns cn 1k
 ccn    cn  0 1p
-xcmp   vdd 0 cp cn stb1 out comparator
+xcmp   vdd 0 vbp cp cn stb1 out comparator
 clout  out 0 5f
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 

@@ -57,9 +57,9 @@ logic. The blocks are listed in the table below.
      - VDD VSS vin vref vcm vcm_s vx vr1 p8 p4 p2 p1 pd top trk en b3 b2 b1
        b0 half
    * - comparator
-     - PMOS-input StrongARM with an lvt pair and an SR latch; one for each
-       stage
-     - VDD VSS inp inn stb out
+     - preamplifier (lvt PMOS pair, lvt diode loads, 10 uA from vbp) in
+       front of an NMOS-input StrongARM and an SR latch; one for each stage
+     - VDD VSS vbp inp inn stb out
    * - zcd
      - C_AZ of about 1 pF, lvt inverter 1 starved from the bias with its
        auto-zero switch, inverter 2
@@ -83,7 +83,9 @@ logic. The blocks are listed in the table below.
        out
 
 Comparator 1 compares vx with vr1 (out = 1 keeps the trial bit), and
-comparator 2 compares the stage-2 top plate top2 with vr2. Each reference
+comparator 2 compares the stage-2 top plate top2 with vr2. The continuously
+biased preamplifier keeps the StrongARM's switching charge off the floating
+input nodes, whose bottom plates sit behind switch resistance. Each reference
 node is sampled from vcm_s at the same instant as the node it is compared
 with, through a matched switch, and then floats. The kick of the input pair
 and the injection of the switches are then common mode, and a disturbance of
@@ -107,7 +109,8 @@ listed below.
    * - s1_b
      - trials 1000 at h4, then one bit a half-cycle to h7; final k1 from h8
    * - s1_half
-     - 1 at h0 to h7 (dummy at VCM during the SAR), 0 from h8 (dummy at VSS)
+     - 1 at h4 to h7 (dummy at VCM during the SAR), 0 otherwise (dummy at
+       VSS through amplification; the DAC is off while the plates track)
    * - cmp1_en
      - 1 at h4 and h6, 0 otherwise, so it changes with each stage-1 trial
    * - amp_hold, amp_preset, amp_run

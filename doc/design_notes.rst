@@ -68,6 +68,31 @@ go straight to VSS, so the two kicks differed by about 30 mV for the first
 at the input. The bench of the first cut drove the array through plain
 resistors and did not show it.
 
+The strobes also left a net charge on vx that depended on the decisions.
+With k1 forced to 7, vx drifted 6 to 12 mV during the stage-1 SAR, which
+gave a residue gain of 8.34 in the ``residue`` bench at tt. The comparator
+now has a continuously biased preamplifier (lvt PMOS pair, lvt diode loads,
+10 uA) in front of an NMOS-input StrongARM, and its bench drives vx through
+the real ``sar1_dac`` and ``refs``. The in-circuit kick is 0.19 to 0.29 mV
+over the corners and the offset is -11.3 to +10.6 mV at 3 sigma over 30
+samples (``comparator`` bench, schematic).
+
+3.2 Regular input pair out of headroom at ss_cold
+-------------------------------------------------
+
+A regular PMOS pair in the preamplifier put its tail at 1.58 V at ss_cold,
+which left the tail source in triode, and regular NMOS diode loads put the
+pair in triode at ff_hot. The pair and the loads are lvt devices, with the
+pair's wells on VDD.
+
+3.3 Latch state as a memory
+---------------------------
+
+With a NAND latch straight on the StrongARM outputs, a 1 mV input decided
+opposite ways at tt and ff_hot, most likely because the latch's input
+capacitance depends on the stored state. Inverters now buffer the StrongARM
+outputs into a NOR latch.
+
 4. Residue amplifier
 ====================
 
@@ -92,3 +117,32 @@ A plain inverter starved at both rails has its transconductance degenerated
 by the starving devices, so its pole sat at several ns. The detector uses
 NMOS-input stages with a PMOS bias source and a res_high_po load to a
 replica node instead.
+
+4.4 Detector too slow
+---------------------
+
+At 10 and 5 uA for its two gain stages the detector's time constant was 0.8
+to 1.0 ns. The rising edge of the second stage, pulled up by its starved
+source, was the slowest in the chain. Both stages now run at 20 and 15 uA
+with proportionally smaller loads, which gives 0.45 ns at tt and 0.59 ns at
+ss_hot (``zcd`` bench). The delay after a short run-up is still up to
+0.9 ns shorter than the settled delay, and at ff_hot the detector fires
+3 ns before the crossing on a 4.5 mV/ns ramp. A differential detector was
+tried and was slower, because its lvt PMOS pairs at 5 uA a side gave a gain
+of only 1.4 to 2.4 a stage.
+
+4.5 Residue line error
+----------------------
+
+With the new comparator the residue line error at tt is 7.8 mV against
+4 mV, and the errors of neighbouring levels differ by up to 13 mV without
+a trend (``residue`` bench, schematic). This points at a delay of the
+detector that varies from frame to frame by about 0.7 ns. The cause is not
+found yet.
+
+4.6 Ramp bias from a mirror of its own
+--------------------------------------
+
+Mirroring the ramp source from vbp left it short of saturation at 1.35 V
+and 1.71 V. It mirrors its own w = 40, l = 4 diode instead, which takes 5 uA
+from vbn, so the source stays saturated up to 1.35 V at ss_cold.

@@ -168,7 +168,66 @@ Each was checked by the shortest run that shows it, as recorded below.
      - Fix taken
      - Test or run
    * - S1
-     - pending
-     - pending
-     - pending
-     - pending
+     - Comparator 2 had no reference but vcm_s. When vx joins vcm_s at h0
+       and the plates swing to a new input, vcm_s is still disturbed at the
+       b1 strobe, so a vout just below 0.8 V is read above it.
+     - held, serious
+     - Each comparator compares against its own reference node (vr1, vr2),
+       sampled from vcm_s with its input node and then floating.
+     - ``convert`` frame 2 (VIN 0.4962 V, vout 0.778 V) with the step to
+       0.9612 V landing at h12, before h0. At tt on the schematic, a copy of
+       the core with comparator 2 on vcm_s read 512 with vcm_s 17.7 mV high
+       at the strobe; the core as built reads 508, the ideal code.
+   * - S2
+     - supply_step had only a maximum, so a large negative shift could pass,
+       and a step toward 1.8 V has no direction at 1.80 V.
+     - held, moderate
+     - ``shift_mv`` is the largest absolute shift between neighbouring
+       frames; the supply steps toward 1.8 V and back, then the other way
+       and back where the range allows (up and down at tt).
+     - ``supply_step`` at every corner.
+   * - S3
+     - Plain kit-cell delays spread about 2 to 1 from ff_hot to ss_cold, so
+       no chain holds the strobe within 8 to 12 ns at every corner.
+     - held, moderate
+     - Strobe and ordering delays are MIM capacitors charged by 5 uA mirrors
+       of the bias, with the delay printed at every corner.
+     - Project rows ``timing_strobe_early`` and ``timing_strobe_late`` at
+       every corner. The starved delays still spread about 1.7 to 1 (with an
+       ideal bias, ``timing`` bench), so the late row misses at ss_cold and
+       is listed in ``signoff/pending``.
+
+3. Review of revision 4
+=======================
+
+Revision 4 of the architecture (``doc/architecture.rst``) was reviewed in
+the same way by one reviewer who had only the specification and the
+revision. Two faults were reported.
+
+.. list-table:: Findings on revision 4
+   :header-rows: 1
+   :widths: 5 32 10 27 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix taken
+     - Test or run
+   * - A1
+     - A detector inverter starved on both rails is a node of about 1 Mohm
+       in auto-zero, so with C_AZ of 1 pF the loop settles in about 1 us,
+       and a 50 mV supply step leaves about 20 mV of threshold error.
+     - already handled
+     - Inverter 1 is starved on its PMOS side only and loaded by res_high_po
+       to a replica level, so the auto-zero node sits at about 1/gm.
+     - Locked row ``zcd_autozero`` and project row ``zcd_supply`` at every
+       corner; ``supply_step`` at every corner.
+   * - A2
+     - A delay set by (VREFH - VGS)/R spreads about 1.9 to 1 with the
+       resistor and diode corners, so the 8 to 12 ns strobe window is not
+       held, and the first stage-1 strobe at ss_cold leaves about 3.7 ns to
+       the next edge.
+     - held, moderate
+     - None yet. The timing rows keep the 8 to 12 ns window.
+     - ``timing_strobe_late``, ``timing_strobe_end`` and
+       ``timing_capture`` at ss_cold, listed in ``signoff/pending``.
