@@ -45,14 +45,14 @@ come from the switching phases h0 to h9.
 With 1 V on the gate and its body at VDD, the lvt PMOS of the input gate
 measured about 17 kohm um at ss_cold, and an NMOS-only gate stalled near
 0.8 V. The PMOS of each input gate is 12 times the NMOS width, and the VREF
-switch of the MSB group is a 16 um lvt PMOS (``sar1_dac`` bench).
+switch of the MSB group is a 16 um lvt PMOS (``sar1_dac`` bench, schematic).
 
 2.2 Filter time constants too long
 ----------------------------------
 
 The first vcm_s and vrefl_s filters gave 12.2 and 11.4 ns at tt, because the
 50 ohm pin and the 2.7 pF sampling load add to the RC. Shorter res_high_po
-strips give 10.1 and 10.6 ns (``refs`` bench).
+strips give 10.1 and 10.6 ns (``refs`` bench, schematic).
 
 3. Comparator
 =============
@@ -64,13 +64,13 @@ The first comparator had a 12 um2 PMOS pair whose wells sat on the tail
 node, so the strobe kicked both inputs by 150 to 190 mV. vx reaches that
 kick through the DAC switches of its bottom plates, while vr1's capacitors
 go straight to VSS, so the two kicks differed by about 30 mV for the first
-100 ps. In ``convert`` at tt the fourth stage-1 decision flipped with 24 mV
+100 ps. In ``convert`` at tt (schematic) the fourth stage-1 decision flipped with 24 mV
 at the input. The bench of the first cut drove the array through plain
 resistors and did not show it.
 
 The strobes also left a net charge on vx that depended on the decisions.
 With k1 forced to 7, vx drifted 6 to 12 mV during the stage-1 SAR, which
-gave a residue gain of 8.34 in the ``residue`` bench at tt. The comparator
+gave a residue gain of 8.34 in the ``residue`` bench at tt (schematic). The comparator
 now has a continuously biased preamplifier (lvt PMOS pair, lvt diode loads,
 10 uA) in front of an NMOS-input StrongARM, and its bench drives vx through
 the real ``sar1_dac`` and ``refs``. The in-circuit kick is 0.19 to 0.29 mV
@@ -102,7 +102,7 @@ outputs into a NOR latch.
 A wide lvt transmission gate was tried first for the stage-2 tracking path.
 Its on-resistance rose 3 times at tt and 7 times at ss_cold in mid-range,
 where both devices are weak. A bootstrapped lvt NMOS holds the spread to 14
-to 23 % (``sar2_dac`` bench).
+to 23 % (``sar2_dac`` bench, schematic).
 
 4.2 lvt PMOS below 0.35 um
 --------------------------
@@ -125,7 +125,7 @@ At 10 and 5 uA for its two gain stages the detector's time constant was 0.8
 to 1.0 ns. The rising edge of the second stage, pulled up by its starved
 source, was the slowest in the chain. Both stages now run at 20 and 15 uA
 with proportionally smaller loads, which gives 0.45 ns at tt and 0.59 ns at
-ss_hot (``zcd`` bench). The delay after a short run-up is still up to
+ss_hot (``zcd`` bench, schematic). The delay after a short run-up is still up to
 0.9 ns shorter than the settled delay, and at ff_hot the detector fires
 3 ns before the crossing on a 4.5 mV/ns ramp. A differential detector was
 tried and was slower, because its lvt PMOS pairs at 5 uA a side gave a gain

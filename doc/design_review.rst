@@ -87,7 +87,8 @@ means that run is not met yet.
      - serious
      - Inverter 1 current-starved from the bias, lvt devices, supply step
        while the detector auto-zeroes.
-     - ``zcd`` delay rows at every corner; ``supply_step`` at every corner.
+     - Project rows ``zcd_delay``, ``zcd_tau`` and ``zcd_supply`` at every
+       corner; ``supply_step`` at every corner.
    * - R9
      - A ramp bias from VREF draws 8 to 15 uA, a stage-1 gain error of about
        1 LSB at k1 = 15.
@@ -99,7 +100,9 @@ means that run is not met yet.
      - A 0.2 pF auto-zero capacitor samples about 160 uV at 105 C.
      - moderate
      - C_AZ of about 1 pF; detector noise from ``.noise`` as an estimate.
-     - Listed in ``signoff/pending`` until the model's SNDR run exists.
+     - Not run yet: the ``.noise`` estimate feeds the model's stretch row
+       ``sndr``, and the model is listed in ``signoff/pending`` as not
+       built.
    * - R11
      - Each 1 fF from vx to vout outside C2 is 0.8 % of gain.
      - moderate
@@ -137,7 +140,9 @@ means that run is not met yet.
      - Each strobe timed from its trial's buffered edge, 8 to 12 ns; DACs
        settled 5 ns after the switch-gate edge.
      - Project rows ``sar1_settle``, ``sar2_settle`` and
-       ``timing_strobe_early`` / ``timing_strobe_late`` at every corner.
+       ``timing_strobe_early`` / ``timing_strobe_late`` at every corner;
+       ``convert`` frame 2 (vout 0.778 V, 22 mV below the first stage-2
+       level) at every corner, ff_hot included.
    * - R16
      - Stage-1 trials couple through C2 into the vrefl_s capacitor and leave
        1.4 to 3.8 mV at vx at the strobe.

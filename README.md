@@ -30,7 +30,46 @@ failures met while building it in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-RESULTS_TABLE
+The table below holds every row of the specification's limits, as judged by
+`signoff run signoff/beazc.toml` on 2026-12-20 (the run that `make test`
+makes). Every figure comes from the schematic netlists: no block is drawn or
+extracted yet, and the model does not exist yet. A figure over corners is the
+worst of tt, ss_cold, ss_hot and ff_hot unless the row names one corner.
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| residue_linearity | at most 4 mV, extracted | 7.8 mV at tt, 9.1 mV at ss_cold | schematic, `residue` | unmet |
+| residue_offset | -10 to 10 mV | 0.63 mV at tt, 1.44 mV at ss_cold | schematic, `residue` | met |
+| supply_step | at most 4 mV, extracted | 8.0 mV at tt, 15.5 mV at ss_hot | schematic, `supply_step` | unmet |
+| residue_gain | 7.96 to 8.04 at 3 sigma, tt | mean 8.079, sigma 0.039 (30 samples) | schematic, `gain` | unmet |
+| comparator_offset | -15 to 15 mV at 3 sigma, tt | -11.3 to +10.6 mV (30 samples) | schematic, `comparator` | met |
+| zcd_autozero | at most 0.1 mV | 0.07 mV at tt, 0.19 mV at ss_hot | schematic, `zcd` | unmet at ss_hot |
+| codes_typical | at most 1 LSB at tt | 1 LSB | schematic, `convert` | met |
+| codes_corners | at most 2 LSB | 1.5 LSB at ss_cold | schematic, `convert` | met |
+| power | at most 0.9 mW at tt | 0.174 mW | schematic, `convert` | met |
+| model_agreement | at most 3 mV | none | model not built | open |
+| dnl_high, dnl_low | within 0.9 LSB | none | model not built | open |
+| missing_codes | 0 | none | model not built | open |
+| sndr (stretch) | at least 57 dB | none | model not built | open |
+| logic_failures, logic_checks | 0 failures, at least 1024 checks | none | logic bench not built | open |
+| logic_reset | 0 unknown outputs | none | reset test not built | open |
+| flow_* (slack, violations) | no negative slack, 0 violations | none | flow not built | open |
+
+Every unmet or open row stands in `signoff/pending` with its reason, so the
+verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`: beazc is not signed off.
+
+The six inputs of `convert` at tt give the codes below (schematic, same
+run). The common offset removed is +1.0 LSB, and the run took 6.2 minutes
+of one core.
+
+| VIN (V) | Code | Ideal | Error after offset (LSB) |
+|---|---|---|---|
+| 0.49620 | 508 | 508 | -1 |
+| 0.96120 | 986 | 984 | +1 |
+| 0.00312 | 3 | 3 | -1 |
+| 0.53275 | 546 | 545 | 0 |
+| 0.27975 | 287 | 286 | 0 |
+| 0.71330 | 731 | 730 | 0 |
 
 ## Set-up
 
