@@ -77,8 +77,9 @@ foreach config $configs {
     set output [read $handle]
     close $handle
     puts $output
+    # The verdict line names the configuration after the verdict itself
     set last [lindex [split [string trim $output] \n] end]
-    record "signoff $name" [expr {$status == 0 && $last in {"SIGNOFF PASS" "SIGNOFF OPEN"}}] "($last)"
+    record "signoff $name" [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN) } "$last "]}] "($last)"
 }
 
 # ---------------------------------------------------------------------------
