@@ -91,7 +91,10 @@ Run every test, as CI does (`bash .ci/run` installs what is missing first):
 
 `make test` runs `signoff run` on every configuration in `signoff/`, the
 tests of the measurement code and the logic's frame test in Icarus, prints
-`signoff/pending`, and ends with a line `N passed, N failed`.
+`signoff/pending`, and ends with a line `N passed, N failed`. On 8 cores it
+took 46 minutes in the CI run of 2026-12-20, over the 30 minutes aimed at.
+The two 30-sample mismatch runs (`comparator` and `gain`) take more than half
+of that time.
 
 ## Layout of the project
 
