@@ -7,7 +7,7 @@ namespace eval codes {
 }
 
 proc codes::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "$what is not a number: '$value'"
     }
     return $value

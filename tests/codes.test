@@ -66,6 +66,10 @@ test offset-nan {nan is no code} -body {
     codes::error_after_offset {nan 2} {1 2}
 } -returnCodes error -match glob -result {*not a number*}
 
+test offset-inf {an infinite code is no code} -body {
+    codes::error_after_offset {2 Inf} {1 2}
+} -returnCodes error -match glob -result {*not a number*}
+
 # Logs
 test read-six {six samples are read in order} -body {
     set samples [codes::read_samples [file join $here cases convert_six.log]]
