@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/beazc_logic.sv rtl/beazc_cosim.sv
 COSIM    := build/rtl/beazc_cosim.so
 
-.PHONY: all convert test clean
+.PHONY: all convert test step-check clean
 
 all: $(COSIM)
 
@@ -26,6 +26,11 @@ $(COSIM): $(RTL)
 convert: $(COSIM)
 	$(SIGNOFF) sim signoff/beazc.toml convert --corner tt
 	@cat build/signoff/beazc.sim.convert/spec/convert/tt/post.log
+
+# residue and convert at tt again with the event step halved; the changes
+# go into the design notes
+step-check: $(COSIM)
+	$(TCLSH) scripts/step_check.tcl
 
 test: $(COSIM)
 	$(TCLSH) tests/run_all.tcl $(CONFIGS)

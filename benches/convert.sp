@@ -43,6 +43,19 @@ rvin vin_pin vin 500
 .csparam vin7 = {vin7}
 
 * ---------------------------------------------------------------------------
+* Time step at the strobes
+* ---------------------------------------------------------------------------
+* Each strobe's rising edge opens a window of about 2 ns, a high-pass of the
+* two strobes, in which a second forcing capacitor holds the step near
+* strobe_period / 20 while the comparators regenerate. step-check halves it.
+.param strobe_period = 4n
+bstb   stbw  0 v = (v(xcore.stb1) + v(xcore.stb2)) / {vdd}
+cstbh  stbw  stbh 1p
+rstbh  stbh  0 2k
+bstbf  stbf  0 v = min(1, max(0, v(stbh))) * sin(6.2832 * time / {strobe_period})
+cstbf  stbf  0 1p
+
+* ---------------------------------------------------------------------------
 * Stage-1 bits from the logic
 * ---------------------------------------------------------------------------
 adac_s1 [s1_b3_d s1_b2_d s1_b1_d s1_b0_d] [s1_b3 s1_b2 s1_b1 s1_b0] bridge_out
@@ -76,6 +89,9 @@ while frame <= 7
     let vin_now = vin7
   end
   echo "sample $&frame $&vin_now $&code_read"
+  let t_held = 555e-9 + 500e-9 * frame
+  meas tran vout_held find v(xcore.vout) at=$&t_held
+  echo "vout $&frame $&vout_held"
   let frame = frame + 1
 end
 

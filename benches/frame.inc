@@ -1,33 +1,10 @@
 * ---------------------------------------------------------------------------
-* frame.inc   pins, clock, reset, logic and core for converter benches
+* frame.inc   core with its logic in d_cosim for converter benches
 * ---------------------------------------------------------------------------
 * The including bench supplies vdda (VDD behind 1 ohm) and the stage-1 bit
 * lines s1_b3..s1_b0.
 
-* chgtol raises the charge floor of the truncation check to reltol x chgtol
-* = 0.1 fC (under 0.1 uV on vx). The default floor held the steps of small
-* gate nodes and doubled the time points of the switching phases.
-.options reltol=1e-3 chgtol=1e-13 klu
-
-* References behind 50 ohm
-vref_src  vref_src  0 {vref}
-vcm_src   vcm_src   0 {vcm}
-vrefl_src vrefl_src 0 {vrefl}
-vrefh_src vrefh_src 0 {vrefh}
-rref      vref_src  vref_pin  50
-rcm       vcm_src   vcm_pin   50
-rrefl     vrefl_src vrefl_pin 50
-rrefh     vrefh_src vrefh_pin 50
-
-* 20 MHz clock behind 50 ohm, first rising edge at 10 ns
-vclk clk_src 0 pulse(0 {vdd} 9.5n 1n 1n 24n 50n)
-rclk clk_src clk_pin 50
-
-* Core
-.include $ROOT/cells/beazc_core.sp
-xcore vdda 0 vin vref_pin vcm_pin vrefl_pin vrefh_pin clk_pin clk_o
-+ s1_top s1_track s1_b3 s1_b2 s1_b1 s1_b0 s1_half cmp1_en amp_hold amp_preset amp_run
-+ s2_top s2_track s2_b6 s2_b5 s2_b4 s2_b3 s2_b2 s2_b1 s2_b0 cmp2_en cmp1 cmp2 beazc_core
+.include $ROOT/benches/core.inc
 
 * Logic in d_cosim, reset released at 40 ns, so frame 0 starts at the 60 ns edge
 vrst rst_src 0 pwl(0 0 40n 0 41n {vdd})

@@ -1,9 +1,12 @@
-beazc gain: residue gain from two inputs 100 mV apart, k1 forced to 7
+beazc gain: residue gain from two inputs 100 mV apart, k1 forced to 7, bench controls
 * ---------------------------------------------------------------------------
 * gain.sp   residue gain over mismatch
 * ---------------------------------------------------------------------------
 
-.include $ROOT/benches/frame.inc
+* The amplifier runs on bench controls with stage 2 idle, so the figure is
+* the residue amplifier's own gain. Stage 2's disturbance of the sampled
+* levels is in the residue bench, where stage 2 converts.
+.include $ROOT/benches/amp.inc
 
 * Supply, 1 ohm
 vsup vdd_src 0 {vdd}
@@ -16,23 +19,23 @@ vb1 s1_b1 0 {vdd}
 vb0 s1_b0 0 {vdd}
 
 * Residues of 12.5 and 112.5 mV (62.5 mV +/- 50 mV), vout near 0.4 and 1.2 V.
-* Frames 0 and 1 are discarded; frames 2 and 3 are measured.
+* Frame 0 is discarded; frames 1 and 2 are measured, the low level after a
+* high one and the high level after a low one.
 .param vin_low  = {7*vref/16 + 0.0125}
 .param vin_high = {7*vref/16 + 0.1125}
 .csparam vin_low  = {vin_low}
 .csparam vin_high = {vin_high}
 
-vin_src vin_pin 0 pwl(0 {vin_low}
-+  585n {vin_low}  587n {vin_high}
-+ 1085n {vin_high} 1087n {vin_low}
-+ 1585n {vin_low}  1587n {vin_high})
+vin_src vin_pin 0 pwl(0 {vin_high}
++  585n {vin_high} 587n {vin_low}
++ 1085n {vin_low}  1087n {vin_high})
 rvin vin_pin vin 500
 
 .control
 save v(xcore.vout)
-tran 1n 2060n
-meas tran vout_low  find v(xcore.vout) at=1555n
-meas tran vout_high find v(xcore.vout) at=2055n
+tran 1n 1560n
+meas tran vout_low  find v(xcore.vout) at=1055n
+meas tran vout_high find v(xcore.vout) at=1555n
 let gain = (vout_high - vout_low) / (vin_high - vin_low)
 print gain
 .endc

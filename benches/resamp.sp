@@ -107,7 +107,7 @@ vssb vssb 0 0
 
 .control
 set num_threads=1
-save v(vout_a) v(vout_b) v(det_a) v(run) v(vpre) v(xduta.gout) i(vrefha) i(vsupa) i(vmn) i(vmp)
+save v(vout_a) v(vout_b) v(det_a) v(det_b) v(run) v(vpre) v(xduta.gout) v(xduta.gsink) v(xdutb.gout) v(xdutb.gsink) i(vrefha) i(vsupa) i(vmn) i(vmp)
 tran 0.05n 495n
 
 * Sentinels: a failed meas keeps the old value
@@ -116,6 +116,13 @@ let t_high = -1
 let t_run = -1
 let t_det = -1
 let t_stop = -1
+let t_stop_b = -1
+let t_fine = -1
+let t_fine_b = -1
+let t_lo1 = -1
+let t_lo2 = -1
+let t_hi1 = -1
+let t_hi2 = -1
 let i_supply = -1
 let v_final = -1
 let v_final_low = -1
@@ -130,6 +137,13 @@ meas tran t_high  when v(vout_a)=1.2 rise=1 from=227n
 meas tran t_run   when v(run)=0.9 rise=1 from=220n
 meas tran t_det   when v(det_a)=0.9 rise=1 from=227n
 meas tran t_stop  when v(xduta.gout)=0.9 rise=1 from=227n
+meas tran t_stop_b when v(xdutb.gout)=0.9 rise=1 from=227n
+meas tran t_fine  when v(xduta.gsink)=0.9 fall=1 from=227n
+meas tran t_fine_b when v(xdutb.gsink)=0.9 fall=1 from=227n
+meas tran t_lo1 when v(vout_a)=0.35 rise=1 from=227n
+meas tran t_lo2 when v(vout_a)=0.45 rise=1 from=227n
+meas tran t_hi1 when v(vout_a)=1.22 rise=1 from=227n
+meas tran t_hi2 when v(vout_a)=1.32 rise=1 from=227n
 meas tran v_final find v(vout_a) at=494n
 meas tran v_final_low find v(vout_b) at=494n
 meas tran v_preset find v(vout_a) at=225n
@@ -150,6 +164,32 @@ end
 if t_det > 0 and t_stop > t_det
   let stop_delay_ns = (t_stop - t_det) * 1e9
   print stop_delay_ns
+end
+if t_lo2 > t_lo1 and t_lo1 > 0 and t_hi2 > t_hi1 and t_hi1 > 0
+  let ramp_ratio = (t_lo2 - t_lo1) / (t_hi2 - t_hi1)
+  print ramp_ratio
+end
+
+* Fine ramp: slope 1 to 3 ns after the coarse stop, and the last stop
+let fine_ok = 0
+if t_stop > 0 and t_fine > t_stop + 2.5e-9 and t_stop_b > 0 and t_fine_b > t_stop_b + 2.5e-9
+  let fine_ok = 1
+end
+if fine_ok > 0
+  let ta1 = t_stop + 0.5n
+  let ta2 = t_stop + 2n
+  let tb1 = t_stop_b + 0.5n
+  let tb2 = t_stop_b + 2n
+  meas tran va1 find v(vout_a) at=$&ta1
+  meas tran va2 find v(vout_a) at=$&ta2
+  meas tran vb1 find v(vout_b) at=$&tb1
+  meas tran vb2 find v(vout_b) at=$&tb2
+  let fine_mv_ns = (va1 - va2) / 1.5e-9 * 1e-6
+  let fine_low_mv_ns = (vb1 - vb2) / 1.5e-9 * 1e-6
+  let fine_ratio = fine_mv_ns / fine_low_mv_ns
+  let fine_share = fine_mv_ns / ramp_mv_ns
+  let last_stop_ns = t_fine * 1e9
+  print fine_mv_ns fine_ratio fine_share last_stop_ns
 end
 if t_det > 0 and v_final > 0
   let overshoot_mv = (v_final - 1.33) * 1e3

@@ -18,47 +18,34 @@ vb0 s1_b0 0 {vdd}
 * ---------------------------------------------------------------------------
 * Input
 * ---------------------------------------------------------------------------
-* Seventeen levels in alternating order, three of them at the bottom of the
+* Eleven levels in alternating order, three of them at the bottom of the
 * range (vout 0.30, 0.31 and 0.33 V), each stepped at h1 of its own frame.
 * Frames 0 and 1 are discarded.
 .param vbase = {7*vref/16}
-.param r2  = 0.0000
-.param r3  = 0.1250
+.param r1  = 0.05
+.param r2  = 0
+.param r3  = 0.125
 .param r4  = 0.00125
-.param r5  = 0.12125
+.param r5  = 0.1125
 .param r6  = 0.00375
-.param r7  = 0.11625
-.param r8  = 0.0125
-.param r9  = 0.10875
-.param r10 = 0.02125
-.param r11 = 0.1000
-.param r12 = 0.03125
-.param r13 = 0.0900
-.param r14 = 0.04000
-.param r15 = 0.0800
-.param r16 = 0.0500
-.param r17 = 0.0700
-.param r18 = 0.0600
-
-vin_src vin_pin 0 pwl(0 {vbase+r18}
-+  585n {vbase+r18}  587n {vbase+r17}
-+ 1085n {vbase+r17} 1087n {vbase+r2}
-+ 1585n {vbase+r2}  1587n {vbase+r3}
-+ 2085n {vbase+r3}  2087n {vbase+r4}
-+ 2585n {vbase+r4}  2587n {vbase+r5}
-+ 3085n {vbase+r5}  3087n {vbase+r6}
-+ 3585n {vbase+r6}  3587n {vbase+r7}
-+ 4085n {vbase+r7}  4087n {vbase+r8}
-+ 4585n {vbase+r8}  4587n {vbase+r9}
-+ 5085n {vbase+r9}  5087n {vbase+r10}
+.param r7  = 0.1
+.param r8  = 0.025
+.param r9  = 0.0875
+.param r10 = 0.0375
+.param r11 = 0.075
+.param r12 = 0.0625
+vin_src vin_pin 0 pwl(0 {vbase+r1}
++ 1085n {vbase+r1} 1087n {vbase+r2}
++ 1585n {vbase+r2} 1587n {vbase+r3}
++ 2085n {vbase+r3} 2087n {vbase+r4}
++ 2585n {vbase+r4} 2587n {vbase+r5}
++ 3085n {vbase+r5} 3087n {vbase+r6}
++ 3585n {vbase+r6} 3587n {vbase+r7}
++ 4085n {vbase+r7} 4087n {vbase+r8}
++ 4585n {vbase+r8} 4587n {vbase+r9}
++ 5085n {vbase+r9} 5087n {vbase+r10}
 + 5585n {vbase+r10} 5587n {vbase+r11}
-+ 6085n {vbase+r11} 6087n {vbase+r12}
-+ 6585n {vbase+r12} 6587n {vbase+r13}
-+ 7085n {vbase+r13} 7087n {vbase+r14}
-+ 7585n {vbase+r14} 7587n {vbase+r15}
-+ 8085n {vbase+r15} 8087n {vbase+r16}
-+ 8585n {vbase+r16} 8587n {vbase+r17}
-+ 9085n {vbase+r17} 9087n {vbase+r18})
++ 6085n {vbase+r11} 6087n {vbase+r12})
 rvin vin_pin vin 500
 
 .csparam vbase = {vbase}
@@ -73,33 +60,65 @@ rvin vin_pin vin 500
 .csparam r10 = {r10}
 .csparam r11 = {r11}
 .csparam r12 = {r12}
-.csparam r13 = {r13}
-.csparam r14 = {r14}
-.csparam r15 = {r15}
-.csparam r16 = {r16}
-.csparam r17 = {r17}
-.csparam r18 = {r18}
 .csparam vrefl_nominal = {vrefl}
 
 * ---------------------------------------------------------------------------
 * Run and samples
 * ---------------------------------------------------------------------------
 .control
-save v(xcore.vout)
-tran 1n 9560n
+save v(xcore.vout) v(xcore.vx) v(xcore.det) v(xcore.s1_top_o)
+tran 1n 6560n
 
-compose residues values $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11 $&r12 $&r13 $&r14 $&r15 $&r16 $&r17 $&r18
+compose residues values $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11 $&r12
 echo "reference $&vrefl_nominal $&vbase"
 
 * vout 5 ns before stage 2 samples it. The logic's own k1 comes from the
-* idle stage-1 comparator here, so its output code is not read.
+* idle stage-1 comparator here, so its output code is not read. The
+* overshoot of a level is vout at the end less vout where vx last fell
+* through its sampled level, taken 0.5 ns after the top plate opened.
+let overshoots = vector(11)
+let measured = 0
+let last_stop_ns = -1
 let frame = 2
-while frame <= 18
-  let t_hold = 555e-9 + 500e-9 * frame
+while frame <= 12
+  let t_start = 60e-9 + 500e-9 * frame
+  let t_hold = t_start + 495e-9
+  let t_h4 = t_start + 99e-9
+  let t_h9 = t_start + 225e-9
+  let vout_held = -1
+  let t_top = -1
+  let t_cross = -1
+  let t_last = -1
   meas tran vout_held find v(xcore.vout) at=$&t_hold
+  meas tran t_top when v(xcore.s1_top_o)=0.9 fall=1 from=$&t_h4
+  if t_top > 0
+    let t_vxs = t_top + 0.5e-9
+    meas tran vx_sampled find v(xcore.vx) at=$&t_vxs
+    meas tran t_cross when v(xcore.vx)=$&vx_sampled fall=last from=$&t_h9 to=$&t_hold
+    meas tran t_last when v(xcore.det)=0.9 fall=last from=$&t_h9 to=$&t_hold
+  end
+  if vout_held > 0 and t_cross > t_h9 and t_last > t_cross
+    meas tran vout_cross find v(xcore.vout) at=$&t_cross
+    let overshoot = vout_held - vout_cross
+    let overshoots[frame - 2] = overshoot
+    echo "overshoot $&frame $&overshoot"
+    let measured = measured + 1
+  end
+  if frame = 3 and t_last > t_h9
+    let last_stop_ns = (t_last - t_start) * 1e9
+  end
   let vin_now = vbase + residues[frame - 2]
   echo "sample $&frame $&vin_now $&vout_held"
   let frame = frame + 1
+end
+
+* The top level (vout 1.30 V) is frame 3
+if measured = 11
+  let overshoot_spread_mv = 1000 * (vecmax(overshoots) - vecmin(overshoots))
+  print overshoot_spread_mv
+end
+if last_stop_ns > 0
+  print last_stop_ns
 end
 .endc
 .end

@@ -2,12 +2,13 @@
 beazc architecture
 ===================
 
-Revision 4. It follows revision 3 of the plan and adds the changes made while
-the first transistor-level converter was built: a reference node of its own
-for each comparator, strobes timed from the DAC enable and the request that
-travels with each trial, starved delays in the timing block, one bias from
-VREFH for every block, and a logic of two register banks, one for each clock
-edge.
+Revision 5. Revision 4 followed revision 3 of the plan with the changes made
+while the first transistor-level converter was built: a reference node of
+its own for each comparator, strobes timed from the DAC enable and the
+request that travels with each trial, starved delays in the timing block,
+one bias from VREFH for every block, and a logic of two register banks, one
+for each clock edge. Revision 5 replaces the single ramp with a two-phase
+ramp, whose final stop no longer depends on how far the output ran.
 
 1. Design
 =========
@@ -23,15 +24,25 @@ errors up to V_REF/32 are corrected digitally.
 The virtual node vx is sampled at vcm_s while the bottom plates track VIN.
 C2 (two units, C1/8) has its top plate on vx and its bottom plate on vout,
 with no switch between them. vout is held at vrefl_s through sampling and the
-stage-1 SAR. To amplify, vout is preset to 0.25 V and an always-on PMOS
-current source is steered into it until the zero-crossing detector sees vx
-return to its sampled level. The charge on vx is then what it was at
-sampling, so every parasitic on vx cancels and
+stage-1 SAR. To amplify, vout is preset to 0.25 V and ramped in two phases.
+In the coarse phase an always-on PMOS current source is steered into vout
+until the zero-crossing detector sees vx return to its sampled level (det
+rises). In the fine phase a small NMOS sink, a quarter of the net coarse
+current, ramps vout back down until vx recrosses its level the other way
+(det falls). The charge on vx is then what it was at sampling, so every
+parasitic on vx cancels and
 
   vout = VREFL + (C1/C2) (VIN - k1 V_REF/16),  with k1 the stage-1 code.
 
 Stage 2 quantises vout - VREFL in steps of 7.8125 mV, and the output code is
 DOUT = min(1023, 64 k1 + k2), with k1 delayed one conversion to meet its k2.
+
+The final overshoot is the fine rate times the detector's delay. With one
+phase, the detector's delay grew with the run-up, from 0.79 ns for the
+lowest level to 1.77 ns for the highest at tt, and the overshoot with it
+from 5.3 to 14.3 mV. The fine phase always starts from a small run-up (the
+coarse overshoot, 0.5 to 2 mV at vx) at a fixed, slow rate, so its
+overshoot is nearly the same at every level and is removed with the offset.
 
 2. Blocks
 =========
@@ -66,7 +77,8 @@ logic. The blocks are listed in the table below.
      - VDD VSS vx det az vbn vbp
    * - resamp
      - bias from VREFH through res_high_po (vbn, vbp for every block), long-L
-       PMOS source, steering pair, stop latch, hold and preset switches
+       PMOS source and its steering pair, fine NMOS sink and its steering
+       pair, coarse and fine stop latches, hold and preset switches
      - VDD VSS vrefh vout vrefl_s vpre det hold pre run vbn vbp
    * - sar2_dac
      - 7-bit array of about 0.3 pF, tracking switches from vout, VREFL and
@@ -140,7 +152,36 @@ trial from the request edge that leaves the logic with the trial through an
 identical buffer. The decision is read on the next clock edge. The strobe
 delays are built from stages starved by the bias from VREFH, because plain
 kit-cell delays spread about 2 to 1 between ff_hot and ss_cold. The detector
-stops the ramp through the stop latch in resamp, never through the logic.
+stops the ramp through the stop latches in resamp, never through the logic.
+
+The ramp runs while amp_run is high (h9 to h19), in the two phases listed
+below.
+
+.. list-table:: Ramp phases
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Phase
+     - Current on vout
+     - Ends
+   * - coarse
+     - source less sink, 12 mV/ns up at tt
+     - det rises: the coarse latch steers the source to its dump
+   * - fine
+     - sink alone, a quarter of the coarse rate, down
+     - det falls, once the fine latch is armed: the sink is steered to its
+       dump
+   * - held
+     - none
+     - amp_run falls at h0 and both latches reset
+
+The sink stays on vout from h9 through the coarse phase, so its switch moves
+only at the start of the ramp, where any injection is undone by the ramp,
+and at the fine stop. The fine latch is armed two kit delay gates after the
+coarse stop, so that a short disturbance of det at the coarse stop cannot
+end the fine phase. The fine rate is at least a fifth of the coarse rate,
+which keeps the fine stop before 480 ns at every corner with a coarse rate
+down to 4.5 mV/ns.
 
 4. Logic
 ========
@@ -159,8 +200,11 @@ frame n is written at h7 of frame n + 1 with ``dvalid``. A one-vector wrapper
 
 resamp sets one current from VREFH through res_high_po into a diode and
 mirrors it onto vbn and vbp (5 uA at tt). The detector, the timing block and
-the ramp source take their currents from these lines, and no block is
-self-biased. No DC current is drawn from VREF. The 0.25 V preset tap is a
+the ramp source and the fine sink take their currents from these lines. No
+block is self-biased: the master current is forced by VREFH through the
+resistor, so the bias has one operating point and needs no start-up circuit.
+The stop latches are reset by amp_run every frame, and the logic by rst_n.
+No DC current is drawn from VREF. The 0.25 V preset tap is a
 res_high_po divider on VREFL of about 3 uA.
 
 6. Verification
@@ -184,19 +228,30 @@ figures are listed below.
        h0 while stage 2 samples a vout of 0.77 V
      - code_error_lsb, power_mw, vout_sample_shift_mv
    * - residue
-     - k1 forced to 7, seventeen inputs in alternating order, three at the
+     - k1 forced to 7, eleven inputs in alternating order, three at the
        bottom of the range, stage 2 converting
-     - linearity_mv, offset_in_mv
+     - linearity_mv, offset_in_mv, overshoot_spread_mv, last_stop_ns
    * - supply_step
      - Mid-range input, 50 mV supply steps during track: toward 1.8 V and
        back, then the other way and back where the range allows (up and down
        at 1.80 V); the largest absolute shift is the figure
      - shift_mv
    * - gain
-     - Two inputs at 62.5 mV +/- 50 mV residue, over 30 mismatch samples
+     - Two inputs at 62.5 mV +/- 50 mV residue in frames 1 and 2, over 30
+       mismatch samples
      - gain
    * - comparator, zcd, timing, resamp, sar1_dac, sar2_dac, refs
      - Each block on its in-circuit neighbours or their stand-ins
      - the block's own rows
 
 Every error figure with only a maximum is a worst absolute value.
+
+The converter benches hold the time step small only where an event sets a
+figure. With a fixed 1 ns step the fine stop falls anywhere inside a step,
+and single levels moved by several mV with a change of tolerance alone. A
+bench node that reads det and amp_run through B sources drives a 1 pF
+capacitor of its own with a sine of period step_period (1 ns) while both are
+high, so the truncation error holds the step near 0.05 ns through the fine
+phase and its stop, and the step grows to 1 ns elsewhere. ``make
+step-check`` runs residue and convert at tt again with step_period halved
+and records the change of every level and code in the design notes.

@@ -146,3 +146,27 @@ found yet.
 Mirroring the ramp source from vbp left it short of saturation at 1.35 V
 and 1.71 V. It mirrors its own w = 40, l = 4 diode instead, which takes 5 uA
 from vbn, so the source stays saturated up to 1.35 V at ss_cold.
+
+5. Simulation
+=============
+
+5.1 Latches flipped inside one time step
+----------------------------------------
+
+In the first two-phase runs the fine phase of a low level stalled: vout
+stopped 2.3 mV below the coarse stop with det still high (``gain`` at tt,
+schematic). Both stop latches had been set within one 0.37 ns step while det
+had risen only from 0.05 to 0.18 V. With the default chgtol, or with forced
+breakpoints every 0.1 ns around the stop, the same run kept both latches
+reset until det crossed the gate threshold. The raised charge floor of the
+truncation check (chgtol = 1e-13) lets a node of a few fF jump within a
+step. The benches keep that floor, because the default one costs about
+three times the time points, and force the step small from the first
+20 mV of det's rise through the fine phase instead (``benches/core.inc``).
+
+5.2 Step check
+--------------
+
+.. step-check begin
+
+.. step-check end

@@ -236,3 +236,110 @@ revision. Two faults were reported.
      - None yet. The timing rows keep the 8 to 12 ns window.
      - ``timing_strobe_late``, ``timing_strobe_end`` and
        ``timing_capture`` at ss_cold, listed in ``signoff/pending``.
+
+4. Review of the first whole converter
+======================================
+
+The first converter on transistors was reviewed by reading its cells and
+benches and by rerunning the residue bench at tt on copies that changed only
+simulator settings or saved nodes. The findings and the two-phase ramp they
+led to are listed below, followed by the findings on that ramp, which was
+checked by hand before it was built.
+
+.. list-table:: Findings on the first converter
+   :header-rows: 1
+   :widths: 5 32 10 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - V1
+     - ``tran 1n`` with no largest step let the detector's edge, the stop
+       latch and the steering switch fall inside one step; single residue
+       levels moved by up to 9.7 mV with a change of chgtol alone.
+     - serious
+     - The converter benches force a small step from the first mV of each
+       det edge through the fine phase and its stop, and at each strobe in
+       ``convert``; chgtol is back at its default (design note 5.1).
+     - ``make step-check``: residue and convert at tt with both forcing
+       periods halved, results in design note 5.2.
+   * - V2
+     - With accurate steps the detector's delay grew from 0.79 to 1.77 ns
+       with the run-up, and the overshoot from 5.3 to 14.3 mV, a compressive
+       residue curve of +/- 4.3 mV.
+     - serious
+     - Two-phase ramp (revision 5): coarse source up to the crossing, then a
+       quarter-rate sink down to the opposite crossing.
+     - ``residue`` at every corner with the project rows
+       ``residue_overshoot_spread`` and ``residue_last_stop``;
+       ``residue_gain``.
+   * - V3
+     - The coarse slope fell from 10.85 to 10.35 mV/ns above 0.9 V as the
+       steering PMOS left saturation.
+     - moderate
+     - The coarse slope no longer sets the final level. The fine slope, which
+       does, is held by a sink whose switch is a cascode at high vout.
+     - ``resamp`` rows ``ramp_ratio`` (coarse, 0.4 and 1.3 V) and
+       ``ramp_fine_ratio`` (fine slope at the two targets).
+   * - V4
+     - With resolved steps residue took 22.7 minutes at tt, and the two
+       30-sample benches about 3.5 and 2.5 minutes a sample.
+     - serious
+     - Steps forced only at the events, residue on eleven levels, gain on
+       frames 1 and 2, comparator offset from one transient a sample.
+     - ``make test`` prints the minutes of every run and their sum; the
+       README records them.
+   * - V5
+     - cells/timing.sp was written by a generator, with no reasons beside
+       its devices.
+     - moderate
+     - Hand-written timing cell with each delay element a subcircuit.
+     - Reading of cells/timing.sp; ``timing`` bench at every corner.
+   * - V6
+     - The auto-zero loop's stability was shown only by its settling.
+     - moderate
+     - Locked row ``zcd_stability`` (phase margin at least 60 degrees).
+       No block is self-biased (architecture, section 5).
+     - ``zcd`` bench at every corner.
+
+.. list-table:: Findings on the two-phase ramp, before it was built
+   :header-rows: 1
+   :widths: 5 32 10 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - W1
+     - At 4.5 mV/ns with a 3 ns detector delay and a fine rate of a tenth,
+       the fine stop of a 1.3 V target falls near 506 ns, past the window.
+     - serious
+     - Fine rate a quarter of the net coarse rate, both from the same bias,
+       so the ratio holds at every corner.
+     - Project row ``residue_last_stop`` (top level, at most 480 ns) at
+       every corner; ``resamp`` figure ``fine_share``.
+   * - W2
+     - The decision stage's starve kicks vbp about 10 mV with an 8 ns
+       memory, so det can return without a crossing, and the falling trip
+       point sits about 2.6 mV below the rising one at vx (``gain`` at tt,
+       schematic).
+     - serious
+     - Decision stage taken off the detector's bias (``zcd`` cell).
+     - ``zcd`` bench case with a held coarse stop at every corner.
+   * - W3
+     - A set-only stop latch cannot make a second stop.
+     - serious
+     - A second set-only latch for the fine stop, armed two kit delay gates
+       after the coarse stop, reset when amp_run falls.
+     - ``residue`` at every corner; ``resamp`` bench with both stops.
+   * - W4
+     - A sink switched at its gate pulls vbn; a switch on the vout side
+       injects a level-dependent charge.
+     - moderate
+     - The sink is always on and steered. It joins vout at the start of the
+       ramp, where the ramp undoes any injection, and leaves it at the fine
+       stop through a minimum switch.
+     - ``residue`` bottom levels at every corner.

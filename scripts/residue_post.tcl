@@ -5,7 +5,7 @@
 
 source [file join [file dirname [info script]] codes.tcl]
 
-set expected 17
+set expected 11
 set gain     8.0
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
 set log [file join $folder run.log]

@@ -10,9 +10,8 @@ set script [file join $here .. scripts residue_post.tcl]
 
 # A log of the residue bench: vout on the gain-8 line plus a constant, with
 # one sample bumped by bump_mv. Residues as in the bench.
-proc residue_log {constant_mv bump_mv bump_index {count 17} {reference 1}} {
-    set residues {0.0 0.125 0.00125 0.12125 0.00375 0.11625 0.0125 0.10875 0.02125
-                  0.1 0.03125 0.09 0.04 0.08 0.05 0.07 0.06}
+proc residue_log {constant_mv bump_mv bump_index {count 11} {reference 1}} {
+    set residues {0.0 0.125 0.00125 0.1125 0.00375 0.1 0.025 0.0875 0.0375 0.075 0.0625}
     set folder [file join [tcltest::temporaryDirectory] residue_[incr ::log_count]]
     file mkdir $folder
     set handle [open [file join $folder run.log] w]
@@ -56,19 +55,19 @@ test line-bump {a 2 mV bump on one point gives 1 mV after the constant} -body {
 } -result {1.0000 1.3750}
 
 test line-bump-order {the same bump on the last point gives the same figures} -body {
-    figures [residue_log 10 2 16]
+    figures [residue_log 10 2 10]
 } -result {1.0000 1.3750}
 
 test line-sign {a negative constant gives a negative input offset} -body {
     lindex [figures [residue_log -16 0 -1]] 1
 } -result -2.0000
 
-test line-missing-sample {sixteen samples fail} -body {
-    figures [residue_log 0 0 -1 16]
-} -returnCodes error -match glob -result {*expected 17 samples*}
+test line-missing-sample {ten samples fail} -body {
+    figures [residue_log 0 0 -1 10]
+} -returnCodes error -match glob -result {*expected 11 samples*}
 
 test line-missing-reference {a log without its reference line fails} -body {
-    figures [residue_log 0 0 -1 17 0]
+    figures [residue_log 0 0 -1 11 0]
 } -returnCodes error -match glob -result {*reference line*}
 
 cleanupTests

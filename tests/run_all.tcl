@@ -68,11 +68,27 @@ if {$status} {
 if {[llength $configs] == 0} {
     record signoff 0 "(no configuration given)"
 }
+# Minutes of each simulation of one signoff run, from its deck to its log
+proc run_minutes {name} {
+    set rows {}
+    foreach deck [glob -nocomplain build/signoff/$name/spec/*/*/run.sp] {
+        set log [file join [file dirname $deck] run.log]
+        if {![file exists $log]} {
+            lappend rows [list [file dirname $deck] -1]
+            continue
+        }
+        lappend rows [list [file dirname $deck] [expr {([file mtime $log] - [file mtime $deck]) / 60.0}]]
+    }
+    return [lsort -real -decreasing -index 1 $rows]
+}
+
 foreach config $configs {
     set name [file rootname [file tail $config]]
     set log build/test/signoff_$name.log
     puts "signoff run $config (log in $log)"
+    set started [clock seconds]
     lassign [run sh -c "signoff run $config > $log 2>&1"] status text
+    set wall [expr {([clock seconds] - $started) / 60.0}]
     set handle [open $log]
     set output [read $handle]
     close $handle
@@ -80,6 +96,17 @@ foreach config $configs {
     # The verdict line names the configuration after the verdict itself
     set last [lindex [split [string trim $output] \n] end]
     record "signoff $name" [expr {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN) } "$last "]}] "($last)"
+
+    # Simulation minutes, each ngspice run on one core
+    set total 0.0
+    set rows [run_minutes $name]
+    puts "\nsimulation minutes of signoff run $config:"
+    foreach row $rows {
+        lassign $row folder minutes
+        puts [format "  %6.2f  %s" $minutes [file join {*}[lrange [file split $folder] end-1 end]]]
+        set total [expr {$total + max($minutes, 0)}]
+    }
+    puts [format "  %d runs, %.1f minutes of simulation, %.1f minutes of wall time" [llength $rows] $total $wall]
 }
 
 # ---------------------------------------------------------------------------

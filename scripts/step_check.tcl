@@ -1,0 +1,162 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# step_check.tcl   residue and convert with the event step halved
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] codes.tcl]
+
+namespace eval step_check {
+    variable vout_limit_mv 0.3
+    variable begin ".. step-check begin"
+    variable end   ".. step-check end"
+}
+
+# Deck text with both forcing periods halved. The last .param of a name
+# wins, so the new values go just before the control section.
+proc step_check::halve {text} {
+    if {[string first {.include $ROOT/benches/frame.inc} $text] < 0} {
+        error "deck does not include frame.inc"
+    }
+    set at [string first "\n.control\n" $text]
+    if {$at < 0} {
+        error "deck has no control section"
+    }
+    set halved ".param step_period = 0.5n\n.param strobe_period = 2n"
+    return "[string range $text 0 $at]$halved[string range $text $at end]"
+}
+
+# Records {frame value} of one keyword as a dict frame -> value
+proc step_check::by_frame {log keyword field} {
+    set values [dict create]
+    foreach record [codes::read_records $log $keyword $field] {
+        dict set values [expr {int([lindex $record 0])}] [lindex $record end]
+    }
+    if {[dict size $values] == 0} {
+        error "no $keyword lines in $log"
+    }
+    return $values
+}
+
+# Rows {bench frame full halved change_mv} of vout, and the worst change
+proc step_check::compare_vout {bench full halved} {
+    if {[lsort -integer [dict keys $full]] ne [lsort -integer [dict keys $halved]]} {
+        error "$bench: the two runs measured different frames"
+    }
+    set rows {}
+    set worst 0.0
+    foreach frame [lsort -integer [dict keys $full]] {
+        set change [expr {1000.0 * ([dict get $halved $frame] - [dict get $full $frame])}]
+        set worst [expr {max($worst, abs($change))}]
+        lappend rows [list $bench $frame [dict get $full $frame] [dict get $halved $frame] $change]
+    }
+    return [list $rows $worst]
+}
+
+# Frames whose code differs between the runs
+proc step_check::changed_codes {full halved} {
+    set changed {}
+    foreach frame [lsort -integer [dict keys $full]] {
+        if {![dict exists $halved $frame]} {
+            error "frame $frame has no code in the halved run"
+        }
+        if {[dict get $full $frame] != [dict get $halved $frame]} {
+            lappend changed $frame
+        }
+    }
+    return $changed
+}
+
+# Section of the design notes between the two markers, replaced
+proc step_check::rewrite {path section} {
+    variable begin
+    variable end
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "$path has no step-check markers"
+    }
+    set text "[string range $text 0 [expr {$first - 1}]]$begin\n\n$section\n$end[string range $text [expr {$last + [string length $end]}] end]"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc step_check::main {} {
+    variable vout_limit_mv
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    cd $root
+    file mkdir build/step_check
+
+    foreach bench {residue convert} {
+        set handle [open benches/$bench.sp]
+        set text [halve [read $handle]]
+        close $handle
+        set handle [open build/step_check/$bench.sp w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+
+    # Four runs at once, each on its own core
+    set channels {}
+    foreach bench {residue convert} {
+        foreach config {signoff/beazc.toml runs/step_check.toml} {
+            lappend channels [open "|signoff sim $config $bench --corner tt 2>@1" r]
+        }
+    }
+    foreach channel $channels {
+        puts [read $channel]
+        close $channel
+    }
+
+    set logs [dict create]
+    foreach bench {residue convert} {
+        dict set logs $bench full build/signoff/beazc.sim.$bench/spec/$bench/tt/run.log
+        dict set logs $bench halved build/signoff/step_check.sim.$bench/spec/$bench/tt/run.log
+    }
+
+    # Residue levels and convert frames: vout 5 ns before stage 2 samples
+    set rows {}
+    set worst 0.0
+    foreach {bench keyword fields} {residue sample 3 convert vout 2} {
+        set full [by_frame [dict get $logs $bench full] $keyword $fields]
+        set halved [by_frame [dict get $logs $bench halved] $keyword $fields]
+        lassign [compare_vout $bench $full $halved] found change
+        lappend rows {*}$found
+        set worst [expr {max($worst, $change)}]
+    }
+    set changed [changed_codes \
+        [by_frame [dict get $logs convert full] sample 3] \
+        [by_frame [dict get $logs convert halved] sample 3]]
+
+    # Section of the design notes
+    set lines {}
+    lappend lines "Written by \`\`make step-check\`\` (scripts/step_check.tcl) on\
+        [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from \`\`residue\`\`\
+        and \`\`convert\`\` at tt on the schematic, with step_period 1 ns and 0.5 ns\
+        and strobe_period 4 ns and 2 ns."
+    lappend lines ""
+    lappend lines "======== ===== ============ ============ ============"
+    lappend lines "Bench    Frame vout (V)     halved (V)   change (mV)"
+    lappend lines "======== ===== ============ ============ ============"
+    foreach row $rows {
+        lassign $row bench frame full halved change
+        lappend lines [format "%-8s %-5d %-12.6f %-12.6f %+.3f" $bench $frame $full $halved $change]
+    }
+    lappend lines "======== ===== ============ ============ ============"
+    lappend lines ""
+    set verdict [expr {$worst <= $vout_limit_mv && [llength $changed] == 0 ? "met" : "not met"}]
+    lappend lines [format "Largest change %.3f mV against %.1f mV, codes changed in %s, so the\
+        step is %s." $worst $vout_limit_mv \
+        [expr {[llength $changed] ? "frames [join $changed {, }]" : "no frame"}] \
+        [expr {$verdict eq "met" ? "held small enough" : "not held small enough"}]]
+    rewrite doc/design_notes.rst "[join $lines \n]\n"
+    puts [join $lines \n]
+    return [expr {$verdict eq "met" ? 0 : 1}]
+}
+
+if {[info script] eq $::argv0} {
+    exit [step_check::main]
+}
