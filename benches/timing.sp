@@ -3,15 +3,23 @@ control timing over one frame
 * timing.sp   strobe delays, ordering gaps and capture margin
 * ---------------------------------------------------------------------------
 * Clock edge k at 20 + 25k ns. Logic outputs ramp from 1 to 2 ns after it.
+* The bias lines come from resamp, as in the core: the delays follow its
+* current over the corners, which an ideal 5 uA stand-in would hide.
 
 vdd vdd 0 {vdd}
 
-* Logic and bias stand-ins on their own supply
+* Logic stand-ins on their own supply
 vlogic vlg 0 {vdd}
-ibn    vlg vbn 5u
-xbn    vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp    vbp 0 5u
-xbp    vbp vbp vlg vlg sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Bias lines from resamp itself, on its own supply with the comparator, so
+* that i(vdd) is the timing cell's alone. VREFH comes behind 50 ohm as at
+* the pin; the ramp source idles into its dump diode.
+vaux   vax 0 {vdd}
+vrefh  vrefh_src 0 {vrefh}
+rrefh  vrefh_src vrefh 50
+vrfl   vrfl 0 {vrefl}
+xres   vax 0 vrefh vout_r vrfl vrfl 0 0 0 0 vbn vbp resamp
+rvout  vout_r vrfl 1k
 
 * ---------------------------------------------------------------------------
 * Logic outputs through kit buffers
@@ -71,7 +79,7 @@ ccp    cp  0 1p
 vcn    cns 0 0.5
 rcn    cns cn 1k
 ccn    cn  0 1p
-xcmp   vdd 0 vbp cp cn stb1 out comparator
+xcmp   vax 0 vbp cp cn stb1 out comparator
 clout  out 0 5f
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
@@ -79,6 +87,7 @@ clout  out 0 5f
 set num_threads=1
 save v(s1_top_o) v(az_o) v(s1_trk_o) v(s1_en_o) v(stb1) v(s2_top_o) v(s2_trk_o)
 + v(s2_en_o) v(stb2) v(amp_hold_o) v(amp_pre_o) v(amp_run_o) v(cmp1_en) v(cmp2_en) v(out) v(vdd) i(vdd)
++ v(vbn) v(vbp)
 tran 20p 560n
 let half = 0.5*v(vdd)[0]
 
@@ -244,5 +253,14 @@ print capture_margin_ns
 meas tran itiming avg i(vdd) from=20n to=520n
 let timing_ua = -1e6*itiming
 print timing_ua
+
+* Disturbance of the shared bias lines by the delay cores
+meas tran vbn_hi max v(vbn) from=20n to=520n
+meas tran vbn_lo min v(vbn) from=20n to=520n
+meas tran vbp_hi max v(vbp) from=20n to=520n
+meas tran vbp_lo min v(vbp) from=20n to=520n
+let vbn_swing_mv = 1e3*(vbn_hi - vbn_lo)
+let vbp_swing_mv = 1e3*(vbp_hi - vbp_lo)
+print vbn_swing_mv vbp_swing_mv
 .endc
 .end
