@@ -65,10 +65,17 @@ xidmp gout  VSS VSS VDD VDD gdump sky130_fd_sc_hd__inv_1
 * Fine stop latch and sink steering
 * ---------------------------------------------------------------------------
 
-* Armed a minimum sink time after the coarse stop, so that a short
-* disturbance of det at the coarse stop cannot end the fine ramp early.
-xdly1 stopb VSS VSS VDD VDD arm1  sky130_fd_sc_hd__dlygate4sd3_1
-xdly2 arm1  VSS VSS VDD VDD armb  sky130_fd_sc_hd__dlygate4sd3_1
+* Armed a minimum sink time, about 1 ns, after the coarse stop, so that a
+* short disturbance of det at the coarse stop cannot end the fine ramp
+* early. Four inverters with gate loads; the kit's delay gates are avoided
+* because their hvt PMOS fails the model's parameter check at ss -40 C.
+xdl1  stopb VSS VSS VDD VDD arm1  sky130_fd_sc_hd__inv_1
+xdl2  arm1  VSS VSS VDD VDD arm2  sky130_fd_sc_hd__inv_1
+xdl3  arm2  VSS VSS VDD VDD arm3  sky130_fd_sc_hd__inv_1
+xdl4  arm3  VSS VSS VDD VDD armb  sky130_fd_sc_hd__inv_1
+xdc1  VSS   arm1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdc2  VSS   arm2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdc3  VSS   arm3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfset det   armb   VSS VSS VDD VDD fset   sky130_fd_sc_hd__nor2_1
 xfclr runb  fstopb VSS VSS VDD VDD fstop  sky130_fd_sc_hd__nor2_1
 xfq   fset  fstop  VSS VSS VDD VDD fstopb sky130_fd_sc_hd__nor2_1

@@ -177,11 +177,11 @@ below.
 
 The sink stays on vout from h9 through the coarse phase, so its switch moves
 only at the start of the ramp, where any injection is undone by the ramp,
-and at the fine stop. The fine latch is armed two kit delay gates after the
-coarse stop, so that a short disturbance of det at the coarse stop cannot
-end the fine phase. The fine rate is at least a fifth of the coarse rate,
-which keeps the fine stop before 480 ns at every corner with a coarse rate
-down to 4.5 mV/ns.
+and at the fine stop. The fine latch is armed about 1 ns (four loaded
+inverters) after the coarse stop, so that a short disturbance of det at the
+coarse stop cannot end the fine phase. The fine rate is at least a fifth of
+the coarse rate, which keeps the fine stop before 480 ns at every corner
+with a coarse rate down to 4.5 mV/ns.
 
 4. Logic
 ========

@@ -332,8 +332,8 @@ checked by hand before it was built.
    * - W3
      - A set-only stop latch cannot make a second stop.
      - serious
-     - A second set-only latch for the fine stop, armed two kit delay gates
-       after the coarse stop, reset when amp_run falls.
+     - A second set-only latch for the fine stop, armed about 1 ns (four
+       loaded inverters) after the coarse stop, reset when amp_run falls.
      - ``residue`` at every corner; ``resamp`` bench with both stops.
    * - W4
      - A sink switched at its gate pulls vbn; a switch on the vout side
