@@ -12,8 +12,10 @@
 * At the ss corners I falls (R high, vbn high) while VDD - vbn falls too
 * (VDD 1.71 V, vbn high); at ff_hot both rise. The two cancel to a few per
 * cent at the four sign-off corners, which pair the process with its supply.
-* Off those pairs T moves about 1 % per 10 mV of VDD, so ss at 1.89 V or ff
-* at 1.71 V is not covered by the figures below.
+* Off those pairs T moves about 1 % per 10 mV of VDD. The decks of the run
+* below, rerun with vdd changed, give a strobe delay of 11.58 to 12.07 ns at
+* ss_cold and 1.89 V and of 7.76 to 8.08 ns at ff_hot and 1.71 V, outside
+* 8 to 12 ns: this cell meets its rows only where process and supply pair.
 *
 * The detector is a current comparator: an NMOS of half the bias diode's W/L
 * on x against a copy of the vbp load, switched on only while the input is
