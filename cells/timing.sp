@@ -4,7 +4,7 @@
 * Every delay is one core, timing_core: a node x is held at VDD while the
 * input is low; when the input rises, a 1:1 mirror of vbn discharges x and a
 * detector flips where x falls through about vbn. The ramp capacitance is
-* NMOS gate capacitance, which moves under 1 % over the corners (the MIM
+* NMOS gate capacitance, which moves about 1 % over the corners (the MIM
 * capacitor moves +14 % and -13 %), so a delay goes as
 *
 *   T = C (VDD - vbn) / I,   I = (VREFH - vbn) / R   (the bias of resamp).
