@@ -5,10 +5,11 @@ beazc architecture
 Revision 5. Revision 4 followed revision 3 of the plan with the changes made
 while the first transistor-level converter was built: a reference node of
 its own for each comparator, strobes timed from the DAC enable and the
-request that travels with each trial, starved delays in the timing block,
-one bias from VREFH for every block, and a logic of two register banks, one
-for each clock edge. Revision 5 replaces the single ramp with a two-phase
-ramp, whose final stop no longer depends on how far the output ran.
+request that travels with each trial, delays in the timing block set by the
+bias, one bias from VREFH for every block, and a logic of two register
+banks, one for each clock edge. Revision 5 replaces the single ramp with a
+two-phase ramp, whose final stop no longer depends on how far the output
+ran, and builds every timing delay from one delay element.
 
 1. Design
 =========
@@ -146,12 +147,16 @@ enables never overlap the tracking switches.
 
 Each comparator is strobed by a pulse that starts 8 to 12 ns after an edge of
 its request, req1 = cmp1_en AND s1_en_o and req2 = cmp2_en AND s2_en_o, and
-lasts about 5 ns. The first trial of a stage therefore gets its strobe from
+lasts about 4 ns. The first trial of a stage therefore gets its strobe from
 the DAC enable that applies it, after the ordering steps, and every later
 trial from the request edge that leaves the logic with the trial through an
 identical buffer. The decision is read on the next clock edge. The strobe
-delays are built from stages starved by the bias from VREFH, because plain
-kit-cell delays spread about 2 to 1 between ff_hot and ss_cold. The detector
+delays are built from one delay element, in which a mirror of vbn
+discharges NMOS gate capacitance from VDD until a current comparator flips
+near vbn. The delay goes as C (VDD - vbn) / I with I = (VREFH - vbn) / R, so
+the bias current and the swing fall together at the slow corners and rise
+together at the fast one. Plain kit-cell delays spread about 2 to 1 between
+ff_hot and ss_cold, and MIM-capacitor delays 1.7 to 1. The detector
 stops the ramp through the stop latches in resamp, never through the logic.
 
 The ramp runs while amp_run is high (h9 to h19), in the two phases listed

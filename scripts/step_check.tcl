@@ -85,7 +85,6 @@ proc step_check::rewrite {path section} {
 }
 
 proc step_check::main {} {
-    variable vout_limit_mv
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
     file mkdir build/step_check
@@ -106,10 +105,16 @@ proc step_check::main {} {
             lappend channels [open "|signoff sim $config $bench --corner tt 2>@1" r]
         }
     }
+    # signoff sim exits non-zero when a row is missed, so the logs decide
     foreach channel $channels {
         puts [read $channel]
-        close $channel
+        catch {close $channel}
     }
+    return [report]
+}
+
+proc step_check::report {} {
+    variable vout_limit_mv
 
     set logs [dict create]
     foreach bench {residue convert} {
@@ -157,6 +162,11 @@ proc step_check::main {} {
     return [expr {$verdict eq "met" ? 0 : 1}]
 }
 
+# With --report, only the comparison of the last runs
 if {[info script] eq $::argv0} {
+    if {$argv eq "--report"} {
+        cd [file dirname [file dirname [file normalize [info script]]]]
+        exit [step_check::report]
+    }
     exit [step_check::main]
 }
