@@ -6,20 +6,33 @@
 
 * chgtol raises the charge floor of the truncation check to reltol x chgtol
 * = 0.1 fC (under 0.1 uV on vx). The default floor held the steps of small
-* gate nodes and doubled the time points of the switching phases; the
-* events where this floor let a latch flip within one step are forced below.
+* gate nodes and doubled the time points of the switching phases.
 .options reltol=1e-3 chgtol=1e-13 klu
 
 * ---------------------------------------------------------------------------
 * Time step
 * ---------------------------------------------------------------------------
-* The step is held small only where an event sets a figure: from the first
-* 20 mV of det's rise in the coarse phase, through the fine phase, to a few
-* ns after the fine stop. There the truncation error of a 1 pF capacitor on a
-* node of its own, driven with a sine of period step_period, holds the step
-* near step_period / 20. Elsewhere the step grows to the 1 ns of each
-* deck's tran line. The window reads det, run and the two stop latches
-* through B sources, so nothing loads the core. step-check halves step_period.
+* Latch nodes of a few fF sit under the raised charge floor, so a step could
+* carry a latch across to its other state before its input had moved. Each
+* latch output is copied by a B source onto a 1 pF capacitor of its own: any
+* jump of the latch is then a large charge step, which the truncation check
+* rejects and resolves with small steps. Nothing loads the core.
+bmdet  mdet  0 v = v(xcore.det)
+cmdet  mdet  0 1p
+bmstop mstop 0 v = v(xcore.xresamp.stop)
+cmstop mstop 0 1p
+bmfine mfine 0 v = v(xcore.xresamp.fstop)
+cmfine mfine 0 1p
+bmq1   mq1   0 v = v(xcore.xcmp1.q)
+cmq1   mq1   0 1p
+bmq2   mq2   0 v = v(xcore.xcmp2.q)
+cmq2   mq2   0 1p
+
+* Through the fine phase, from det's rise or the coarse stop to a few ns
+* after the fine stop, a sine of period step_period on another 1 pF
+* capacitor holds the step near step_period / 20, so the slow fall of det
+* and the fine stop are resolved. Elsewhere the step grows to the 1 ns of
+* each deck's tran line. step-check halves step_period.
 .param step_period = 1n
 bwin   win   0 v = min(1, 50 * v(xcore.det) / {vdd} + v(xcore.xresamp.stop) / {vdd})
 +              * (1 - v(xcore.xresamp.fstop) / {vdd}) * v(xcore.run) / {vdd}

@@ -343,3 +343,67 @@ checked by hand before it was built.
        ramp, where the ramp undoes any injection, and leaves it at the fine
        stop through a minimum switch.
      - ``residue`` bottom levels at every corner.
+
+5. Review of revision 5
+=======================
+
+Revision 5 of the architecture was reviewed by one reviewer who had only the
+specification and the revision and worked cases by hand, without
+simulation. Five faults were reported.
+
+.. list-table:: Findings on revision 5
+   :header-rows: 1
+   :widths: 5 32 10 27 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix taken
+     - Test or run
+   * - X1
+     - The plan held the step only on "the converter benches" and checked it
+       on residue and convert at tt, while gain and supply_step also read
+       the fine stop, whose rate is highest at ff_hot.
+     - partly held, serious
+     - gain and supply_step include the same forcing (``benches/core.inc``).
+       The halved-step check runs on residue and convert at tt only; the
+       other benches and corners are not checked.
+     - ``make step-check`` (design note 5.2); the rest is listed in
+       ``signoff/pending``.
+   * - X2
+     - A window gated by det alone closes before the sink is steered off,
+       so the steering edge is taken in 0.2 to 0.4 ns steps.
+     - already handled
+     - The window opens on det or the coarse latch and closes on the fine
+       latch, with a 0.3 ns tail through which the forcing lapses over
+       about 3 ns.
+     - ``make step-check``.
+   * - X3
+     - At 4.5 mV/ns with the detector delays scaled by the bias, the fine
+       stop of the top level falls near 493 ns.
+     - held, moderate
+     - The coarse rate is 9.5 mV/ns at ss_cold (``resamp``), and the top
+       level's fine stop was 383 ns at ss_cold (``residue``, schematic,
+       exploratory run).
+     - Project row ``residue_last_stop`` (at most 480 ns) at every corner.
+   * - X4
+     - The overshoot figures quoted for the single ramp imply a slope of 6.7
+       to 8.1 mV/ns, not 12, and the fine rate is called a quarter in one
+       place and at least a fifth in another.
+     - held, moderate
+     - The overshoot figures are quoted from the review of the first
+       converter and were not rerun here. The fine rate is 0.23 to 0.26 of
+       the coarse rate (``resamp`` at tt and ss_cold), which the row
+       ``ramp_fine_share`` bounds at 0.2 to 0.35.
+     - ``resamp`` at every corner.
+   * - X5
+     - The delay element goes as C R (VDD - vbn) / (VREFH - vbn), which
+       spreads about 1.4 to 1 over process, supply and temperature when
+       the supply is not paired with the process.
+     - held, moderate, open
+     - None yet. The timing rows are met at the four corners, which pair
+       the process with its supply; at ss_cold and 1.89 V the strobe delay
+       is 11.58 to 12.07 ns and at ff_hot and 1.71 V 7.76 to 8.08 ns
+       (``timing`` decks rerun with vdd changed), outside 8 to 12 ns.
+       Precharging to a filtered copy of VREFH is the fix to try.
+     - Listed in ``signoff/pending`` as a crossing that fails.
