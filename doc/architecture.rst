@@ -253,10 +253,13 @@ Every error figure with only a maximum is a worst absolute value.
 
 The converter benches hold the time step small only where an event sets a
 figure. With a fixed 1 ns step the fine stop falls anywhere inside a step,
-and single levels moved by several mV with a change of tolerance alone. A
-bench node that reads det and amp_run through B sources drives a 1 pF
-capacitor of its own with a sine of period step_period (1 ns) while both are
-high, so the truncation error holds the step near 0.05 ns through the fine
-phase and its stop, and the step grows to 1 ns elsewhere. ``make
-step-check`` runs residue and convert at tt again with step_period halved
-and records the change of every level and code in the design notes.
+and single levels moved by several mV with a change of tolerance alone.
+Bench B sources copy det, the two stop latches and the two comparator
+latches onto 1 pF capacitors, so the truncation check resolves every edge
+of those nodes. Through the fine phase a further 1 pF capacitor is driven
+with a sine of period step_period (1 ns), which holds the step near 0.05 ns
+through the slow fall of det and the fine stop; elsewhere the step grows to
+1 ns. In ``convert`` a third capacitor does the same for about 2 ns after
+each strobe edge (strobe_period 4 ns). ``make step-check`` runs residue and
+convert at tt again with both periods halved and records the change of every
+level and code in the design notes.

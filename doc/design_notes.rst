@@ -160,13 +160,43 @@ had risen only from 0.05 to 0.18 V. With the default chgtol, or with forced
 breakpoints every 0.1 ns around the stop, the same run kept both latches
 reset until det crossed the gate threshold. The raised charge floor of the
 truncation check (chgtol = 1e-13) lets a node of a few fF jump within a
-step. The benches keep that floor, because the default one costs about
-three times the time points, and force the step small from the first
-20 mV of det's rise through the fine phase instead (``benches/core.inc``).
+step. A forcing window opened by det's rise came too late once the detector
+had a fast output edge. The benches now copy det, both stop latches and the
+two comparator latches through B sources onto 1 pF bench capacitors, so any
+jump of these nodes is a large charge step that the truncation check
+rejects (``benches/core.inc``). On ``gain`` at tt this run and one with the
+default chgtol agree within 0.22 mV at both levels (0.3877 and 1.1879 V
+against 0.3875 and 1.1877 V), with 2545 against 2931 time points.
 
 5.2 Step check
 --------------
 
 .. step-check begin
+
+Written by ``make step-check`` (scripts/step_check.tcl) on 2026-12-21 from ``residue`` and ``convert`` at tt on the schematic, with step_period 1 ns and 0.5 ns and strobe_period 4 ns and 2 ns.
+
+======== ===== ============ ============ ============
+Bench    Frame vout (V)     halved (V)   change (mV)
+======== ===== ============ ============ ============
+residue  2     0.285461     0.285581     +0.120
+residue  3     1.288880     1.289850     +0.970
+residue  4     0.296480     0.295530     -0.950
+residue  5     1.188440     1.188250     -0.190
+residue  6     0.314664     0.316280     +1.616
+residue  7     1.088430     1.088440     +0.010
+residue  8     0.485731     0.485834     +0.103
+residue  9     0.990007     0.988436     -1.571
+residue  10    0.588637     0.586862     -1.775
+residue  11    0.887787     0.888335     +0.548
+residue  12    0.789377     0.788292     -1.085
+convert  2     0.757509     0.757418     -0.091
+convert  3     0.978906     0.978777     -0.129
+convert  4     0.311526     0.311638     +0.112
+convert  5     1.050550     0.548110     -502.440
+convert  6     1.027340     1.027950     +0.610
+convert  7     0.995349     0.995361     +0.012
+======== ===== ============ ============ ============
+
+Largest change 502.440 mV against 0.3 mV, codes changed in frames 2, 4, so the step is not held small enough.
 
 .. step-check end

@@ -260,9 +260,10 @@ checked by hand before it was built.
        latch and the steering switch fall inside one step; single residue
        levels moved by up to 9.7 mV with a change of chgtol alone.
      - serious
-     - The converter benches force a small step from the first mV of each
-       det edge through the fine phase and its stop, and at each strobe in
-       ``convert``; chgtol is back at its default (design note 5.1).
+     - The converter benches copy det and every latch output onto 1 pF
+       bench capacitors, so the truncation check resolves their edges, and
+       force a small step through the fine phase and its stop, and after
+       each strobe edge in ``convert`` (design note 5.1).
      - ``make step-check``: residue and convert at tt with both forcing
        periods halved, results in design note 5.2.
    * - V2
@@ -327,8 +328,12 @@ checked by hand before it was built.
        point sits about 2.6 mV below the rising one at vx (``gain`` at tt,
        schematic).
      - serious
-     - Decision stage taken off the detector's bias (``zcd`` cell).
-     - ``zcd`` bench case with a held coarse stop at every corner.
+     - Detector rebuilt with diode-loaded gain stages on a bias leg of
+       their own and a cascoded decision stage on a second leg, so det's
+       edges no longer move the gain stages (``zcd`` cell).
+     - ``zcd`` bench case with a held coarse stop and a fine fall after
+       short and long run-ups (rows ``zcd_hold``, ``zcd_fine_runup``,
+       ``zcd_fine_delay_runup``) at every corner; ``gain`` at tt.
    * - W3
      - A set-only stop latch cannot make a second stop.
      - serious
