@@ -137,8 +137,9 @@ of only 1.4 to 2.4 a stage.
 With the new comparator the residue line error at tt is 7.8 mV against
 4 mV, and the errors of neighbouring levels differ by up to 13 mV without
 a trend (``residue`` bench, schematic). This points at a delay of the
-detector that varies from frame to frame by about 0.7 ns. The cause is not
-found yet.
+detector that varies from frame to frame by about 0.7 ns. The review of
+the first converter traced it to the 1 ns time step and to a detector delay that grew with the run-up; notes 4.8 and 5.1
+record the fixes.
 
 4.6 Ramp bias from a mirror of its own
 --------------------------------------
@@ -146,6 +147,41 @@ found yet.
 Mirroring the ramp source from vbp left it short of saturation at 1.35 V
 and 1.71 V. It mirrors its own w = 40, l = 4 diode instead, which takes 5 uA
 from vbn, so the source stays saturated up to 1.35 V at ss_cold.
+
+4.7 Kit delay gates at ss -40 C
+-------------------------------
+
+The fine latch was first armed through two sky130_fd_sc_hd__dlygate4sd3_1
+gates. At ss_cold every converter bench stopped in the model's parameter
+check, which rejects the bin of that gate's hvt PMOS. Four kit inverters
+loaded with NMOS gate capacitance arm the latch instead, about 1 ns after
+the coarse stop.
+
+4.8 Falling trip point moved with the level
+-------------------------------------------
+
+With the two-phase ramp on the first detector the residue gain was 8.07 at
+tt and the error curve kept its compressive shape (linearity 4.7 mV,
+overshoot spread 9.9 mV, ``residue`` and ``gain`` at tt, schematic). After
+the coarse stop vx had to fall about 2.6 mV below the level at which det
+rose before det fell, and 0.7 mV further at the lowest level than at the
+highest. The decision stage kicked the shared bias when det rose, and the
+kick decayed over about 8 ns, a time comparable to the fine phase. The
+detector was rebuilt with diode-loaded gain stages on a bias leg of their
+own and a cascoded decision stage on a second leg. The gain is now 8.002 on
+the nominal sample (``gain`` at tt) and the linearity 2.7 mV at tt and 1.7
+mV at ss_cold (``residue``, schematic).
+
+4.9 Comparator 2 latch flipped within a strobe
+----------------------------------------------
+
+With the new timing cell, ``convert`` at tt with a plain 1 ns step read 2.5
+LSB. Comparator 2's latch flipped in the middle of a strobe at three
+strobes, and a 0.25 ns step removed every flip (0.5 LSB). The same raised
+charge floor as in note 5.1 is the cause. The comparator latches are now
+mirrored onto bench capacitors as well, and ``convert`` forces a small step
+after each strobe edge, but the step check of note 5.2 still changes two
+codes.
 
 5. Simulation
 =============
@@ -200,3 +236,11 @@ convert  7     0.995349     0.995361     +0.012
 Largest change 502.440 mV against 0.3 mV, codes changed in frames 2, 4, so the step is not held small enough.
 
 .. step-check end
+
+The check is not met. Halving both forcing periods moved single residue
+levels by up to 1.8 mV and changed the stage-1 decision of ``convert``
+frame 5 (corrected by the overlap, but with a different vout) and the codes
+of frames 2 and 4. The forced step through the fine phase is therefore not
+yet fine enough, or an event outside the window, such as a sampling edge,
+still sets part of the figure. The cause was not found in this work, so the
+residue figures carry a numerical error of about 2 mV at tt.

@@ -5,9 +5,11 @@ SKY130 process, made as the sensor-channel converter of a motor-control
 microcontroller. It runs from 1.71 to 1.89 V and -40 to 105 C on a 20 MHz
 clock. Stage 1 is a 4-bit top-plate SAR on a 1 pF array of 16 MIM units.
 The same array is C1 of a comparator-based switched-capacitor residue
-amplifier of gain 8: a current source ramps the output until a zero-crossing
-detector sees the virtual node return to its sampled level, so no op-amp is
-needed. Stage 2 is a 7-bit SAR on the 0.3 to 1.3 V span, and one overlapping
+amplifier of gain 8: a current source ramps the output up until a
+zero-crossing detector sees the virtual node return to its sampled level,
+and a small sink then ramps it back at a quarter of the rate until the
+detector sees the opposite crossing, so no op-amp is needed and the final
+overshoot hardly depends on the level. Stage 2 is a 7-bit SAR on the 0.3 to 1.3 V span, and one overlapping
 bit corrects stage-1 decision errors up to V_REF/32. The circuit is
 hand-written SPICE on the kit's devices, the control logic is SystemVerilog
 that runs inside ngspice through d_cosim and Verilator.
@@ -17,7 +19,7 @@ that runs inside ngspice through d_cosim and Verilator.
  VREF ───┤ sar1_dac               │      └─ zcd ─ det ─┐                           │
  VCM ────┘                        │                    ▼                           ▼
                                   └─ C2 (2 u) ─ vout ◄─ resamp (bias, source,   logic (SystemVerilog,
- refs: vcm_s, vrefl_s, 0.25 V tap ───────────────┤     steering, stop latch)   d_cosim), 21 controls
+ refs: vcm_s, vrefl_s, 0.25 V tap ───────────────┤     sink, two latches)      d_cosim), 21 controls
                                                   ▼                                │
                          sar2_dac (7 b, 0.34 pF) ─ comparator 2 (top2 against vr2) │
                          VREFL, VREFH, vcm_s                       timing ◄─────────┘
@@ -31,22 +33,25 @@ failures met while building it in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 The table below holds every row of the specification's limits, as judged by
-`signoff run signoff/beazc.toml` on 2026-12-20 (the run that `make test`
-makes). Every figure comes from the schematic netlists: no block is drawn or
-extracted yet, and the model does not exist yet. A figure over corners is the
-worst of tt, ss_cold, ss_hot and ff_hot unless the row names one corner.
+`signoff run signoff/beazc.toml` in a clean clone on 2026-12-21 (the run
+that `make test` makes in `.ci/run`). Every figure comes from the schematic
+netlists: no block is drawn or extracted yet, and the model does not exist
+yet. A figure over corners is the worst of tt, ss_cold, ss_hot and ff_hot
+unless the row names one corner. Halving the simulator's forced step moved
+single residue levels by up to 1.8 mV at tt (`make step-check`, design note
+5.2), so the residue figures carry a numerical error of that size.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| residue_linearity | at most 4 mV, extracted | 7.8 mV at tt, 9.1 mV at ss_cold | schematic, `residue` | unmet |
-| residue_offset | -10 to 10 mV | 0.63 mV at tt, 1.44 mV at ss_cold | schematic, `residue` | met |
-| supply_step | at most 4 mV, extracted | 8.0 mV at tt, 15.5 mV at ss_hot | schematic, `supply_step` | unmet |
-| residue_gain | 7.96 to 8.04 at 3 sigma, tt | mean 8.079, sigma 0.039 (30 samples) | schematic, `gain` | unmet |
-| comparator_offset | -15 to 15 mV at 3 sigma, tt | -11.3 to +10.6 mV (30 samples) | schematic, `comparator` | met |
-| zcd_autozero | at most 0.1 mV | 0.07 mV at tt, 0.19 mV at ss_hot | schematic, `zcd` | unmet at ss_hot |
-| codes_typical | at most 1 LSB at tt | 1 LSB | schematic, `convert` | met |
-| codes_corners | at most 2 LSB | 1.5 LSB at ss_cold | schematic, `convert` | met |
-| power | at most 0.9 mW at tt | 0.174 mW | schematic, `convert` | met |
+| residue_linearity | at most 4 mV, extracted | 2.67 mV at tt, 1.68 at ss_cold, 2.22 at ss_hot, 7.29 at ff_hot | schematic, `residue` | unmet at ff_hot |
+| residue_offset | -10 to 10 mV | -1.73 mV at ff_hot (worst) | schematic, `residue` | met |
+| supply_step | at most 4 mV, extracted | 1.34 mV at tt, 2.95 mV at ff_hot (worst) | schematic, `supply_step` | met on the schematic |
+| residue_gain | 7.96 to 8.04 at 3 sigma, tt | mean 7.985, sigma 0.068 (30 samples) | schematic, `gain` | unmet |
+| comparator_offset | -15 to 15 mV at 3 sigma, tt | -11.6 to +11.5 mV (30 samples) | schematic, `comparator` | met |
+| zcd_autozero, zcd_stability | at most 0.1 mV; at least 60 degrees | 0.072 mV at ss_hot (worst); 107.5 degrees at ss_cold (worst) | schematic, `zcd` | met |
+| codes_typical | at most 1 LSB at tt | CODES_TT | schematic, `convert` | CODES_TT_STATUS |
+| codes_corners | at most 2 LSB | CODES_CORNERS | schematic, `convert` | CODES_CORNERS_STATUS |
+| power | at most 0.9 mW at tt | POWER_TT | schematic, `convert` | met |
 | model_agreement | at most 3 mV | none | model not built | open |
 | dnl_high, dnl_low | within 0.9 LSB | none | model not built | open |
 | missing_codes | 0 | none | model not built | open |
@@ -55,21 +60,11 @@ worst of tt, ss_cold, ss_hot and ff_hot unless the row names one corner.
 | logic_reset | 0 unknown outputs | none | reset test not built | open |
 | flow_* (slack, violations) | no negative slack, 0 violations | none | flow not built | open |
 
-Every unmet or open row stands in `signoff/pending` with its reason, so the
-verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`: beazc is not signed off.
-
-The six inputs of `convert` at tt give the codes below (schematic, same
-run). The common offset removed is +1.0 LSB, and the run took 6.2 minutes
-of one core.
-
-| VIN (V) | Code | Ideal | Error after offset (LSB) |
-|---|---|---|---|
-| 0.49620 | 508 | 508 | -1 |
-| 0.96120 | 986 | 984 | +1 |
-| 0.00312 | 3 | 3 | -1 |
-| 0.53275 | 546 | 545 | 0 |
-| 0.27975 | 287 | 286 | 0 |
-| 0.71330 | 731 | 730 | 0 |
+Every unmet or open row stands in `signoff/pending` with its reason and its
+attempts, so the verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`: beazc is not
+signed off. The project's own rows (switches, references, ramp, timing,
+detector, comparator kick) are in `signoff/beazc.toml`; those not met are
+listed in `signoff/pending` too.
 
 ## Set-up
 
@@ -89,12 +84,18 @@ Run every test, as CI does (`bash .ci/run` installs what is missing first):
 
     make test
 
+Rerun residue and convert at tt with the simulator's forced step halved,
+and write the change of every level and code into the design notes (about
+20 minutes on four cores; its configuration is `runs/step_check.toml`,
+outside `signoff/`, so CI does not run it):
+
+    make step-check
+
 `make test` runs `signoff run` on every configuration in `signoff/`, the
 tests of the measurement code and the logic's frame test in Icarus, prints
-`signoff/pending`, and ends with a line `N passed, N failed`. On 8 cores it
-took 46 minutes in the CI run of 2026-12-20, over the 30 minutes aimed at.
-The two 30-sample mismatch runs (`comparator` and `gain`) take more than half
-of that time.
+`signoff/pending`, and ends with a line `N passed, N failed`. It also prints
+the minutes of every simulation and their sum, and `.ci/run` closes with the
+CPU time of everything it ran. CI_TIMES
 
 ## Layout of the project
 
@@ -102,8 +103,9 @@ of that time.
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and `beazc_core.sp`, which joins them |
 | `rtl/` | Conversion logic and its one-vector wrapper for d_cosim |
-| `benches/` | ngspice testbenches, one a file, and `frame.inc`, shared by the converter benches |
-| `scripts/` | Post-processing of bench logs (Tcl) and the generators of repeated netlist lines |
+| `benches/` | ngspice testbenches, one a file; `core.inc` (pins, core, time step) with `frame.inc` (logic in d_cosim) or `amp.inc` (bench controls) for the converter benches |
+| `scripts/` | Post-processing of bench logs and the step check (Tcl) |
+| `runs/` | Configurations of runs made outside CI |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
-| `tests/` | Tests of the measurement code and the logic, with their inputs in `tests/cases/` |
+| `tests/` | Tests of the measurement code and the logic, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Architecture, design review and design notes |
