@@ -49,9 +49,9 @@ single residue levels by up to 1.8 mV at tt (`make step-check`, design note
 | residue_gain | 7.96 to 8.04 at 3 sigma, tt | mean 7.985, sigma 0.068 (30 samples) | schematic, `gain` | unmet |
 | comparator_offset | -15 to 15 mV at 3 sigma, tt | -11.6 to +11.5 mV (30 samples) | schematic, `comparator` | met |
 | zcd_autozero, zcd_stability | at most 0.1 mV; at least 60 degrees | 0.072 mV at ss_hot (worst); 107.5 degrees at ss_cold (worst) | schematic, `zcd` | met |
-| codes_typical | at most 1 LSB at tt | CODES_TT | schematic, `convert` | CODES_TT_STATUS |
-| codes_corners | at most 2 LSB | CODES_CORNERS | schematic, `convert` | CODES_CORNERS_STATUS |
-| power | at most 0.9 mW at tt | POWER_TT | schematic, `convert` | met |
+| codes_typical | at most 1 LSB at tt | 1.0 LSB | schematic, `convert` | met |
+| codes_corners | at most 2 LSB | 1.0 LSB at tt, 0.5 LSB at ss_cold, ss_hot and ff_hot | schematic, `convert` | met |
+| power | at most 0.9 mW at tt | 0.178 mW | schematic, `convert` | met |
 | model_agreement | at most 3 mV | none | model not built | open |
 | dnl_high, dnl_low | within 0.9 LSB | none | model not built | open |
 | missing_codes | 0 | none | model not built | open |
@@ -95,7 +95,13 @@ outside `signoff/`, so CI does not run it):
 tests of the measurement code and the logic's frame test in Icarus, prints
 `signoff/pending`, and ends with a line `N passed, N failed`. It also prints
 the minutes of every simulation and their sum, and `.ci/run` closes with the
-CPU time of everything it ran. CI_TIMES
+CPU time of everything it ran. In the clean-clone run of 2026-12-21 on 8
+cores, `signoff run` made 100 simulations in 74.6 minutes of wall time, and
+the simulations' own durations added up to 590.8 minutes; that machine also
+ran other simulations for most of the time, so both figures are high. Either
+is far over the 30 minutes and 200 CPU-minutes aimed at. The four residue
+runs (27 to 39 minutes each) and the four convert runs (20 to 26 minutes)
+are the longest, over the 15 and 12 minutes aimed at.
 
 ## Layout of the project
 
