@@ -1,7 +1,10 @@
 zero-crossing detector on the stage-1 array
 * ---------------------------------------------------------------------------
-* zcd.sp   detector auto-zero, delay, run-up and supply step
+* zcd.sp   detector auto-zero, loop stability, delay, run-up, supply step,
+*          hold after the coarse stop and the fine falling edge
 * ---------------------------------------------------------------------------
+* dts scales every transient step and its largest step: run with
+* --at dts=0.5 to halve them and compare the figures.
 
 .param rate    = 25
 .param vin     = 0.5
@@ -10,6 +13,13 @@ zero-crossing detector on the stage-1 array
 .param shift   = 0
 .param supstep = 0
 .param tstep   = 90n
+.param vstop   = 1.33
+.param thold   = 1u
+.param frate   = 0
+.param acv     = 0
+.param aci     = 0
+.param topoff  = 0
+.param dts     = 1
 
 * ---------------------------------------------------------------------------
 * Supply and bias
@@ -29,16 +39,22 @@ rrl    vreflsrc vrefls 50
 vpre   vpre   0      0.25
 xres   vdd 0 vrefh rsvout vrefls vpre det vdd 0 0 vbn vbp resamp
 
+* Step scale, read by the control block
+vdts   ndts   0      {dts}
+rdts   ndts   0      1k
+
 * ---------------------------------------------------------------------------
 * vcm_s stand-in and top-plate switch
 * ---------------------------------------------------------------------------
+* The top-plate switch is the one in sar1_dac (regular NMOS, w=1); its
+* injection is the step the auto-zero loop must follow before it opens.
 
 vcm    vcmsrc 0 {vcm}
 rcm    vcmsrc vcms 2k
 ccm    vcms   0 5p
 vtopd  topd 0 pwl(0 0 3n 0 4n {vdd} {topen} {vdd} {topen+1n} 0)
 xtopb  topd 0 0 vdd vdd top sky130_fd_sc_hd__buf_2
-xswx   vx top vcms 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswx   vx top vcms 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Auto-zero from 3 ns to 1.5 ns after the top plate opens
 vazd   azd 0 pwl(0 0 3n 0 4n {vdd} {topen+1.5n} {vdd} {topen+2.5n} 0)
@@ -64,8 +80,13 @@ rb2    b2s b2 200
 rb1    b1s b1 200
 rbd    bds bd 200
 
-* vout held at vrefl, preset to 0.25 V at 200 ns, ramp from 225 ns
-vramp  vramps 0 pwl(0 {vrefl} {shift+200n} {vrefl} {shift+201n} 0.25 {shift+225n} 0.25 {shift+225n+1.08n/(rate*1e-3)} 1.33)
+* vout held at vrefl, preset to 0.25 V at 200 ns, ramp from 225 ns at rate
+* (mV/ns) up to vstop, held there for thold, then down at frate (mV/ns).
+* With the defaults it ramps to 1.33 V and stays.
+vramp  vramps 0 pwl(0 {vrefl} {shift+200n} {vrefl} {shift+201n} 0.25 {shift+225n} 0.25
++      {shift+225n+(vstop-0.25)*1n/(rate*1e-3)} {vstop}
++      {shift+225n+(vstop-0.25)*1n/(rate*1e-3)+thold} {vstop}
++      {shift+225n+(vstop-0.25)*1n/(rate*1e-3)+thold+200n} {vstop-frate*0.2})
 rramp  vramps vout 100
 
 * ---------------------------------------------------------------------------
@@ -74,9 +95,117 @@ rramp  vramps vout 100
 
 xdut   vddz 0 vx det az vbn vbp zcd
 
+* ---------------------------------------------------------------------------
+* Auto-zero loop, broken at the gates of inverter 1
+* ---------------------------------------------------------------------------
+* A second front end, held in its auto-zero phase: az high, so the real
+* switch ties out1 to in1, with C_AZ on vx and vx loaded as in that phase
+* (the array on plates that track VIN, the top-plate switch closed to a
+* vcm_s stand-in, vout on its hold level). The loop is broken between in1
+* (switch, C_AZ, wiring) and g1 (the input gates), with Middlebrook's
+* voltage and current injection; the 0 V source keeps the DC point.
+* topoff = 1 opens the top-plate switch, as in the last 1.5 ns of the phase.
+vazh   azh    0      {vdd}
+xlp    vdd 0 vxl in1l g1l outl azh 0 vbn zcd_front
+vbrk   g1l    in1l   dc 0 ac {acv}
+ibrk   0      in1l   dc 0 ac {aci}
+xarl   vxl bl bl bl bl bl voutl caparray
+vbl    bls    0      {vin}
+rbl    bls    bl     40
+vvol   vols   0      {vrefl}
+rvol   vols   voutl  100
+vcml   vcmls  0      {vcm}
+rcml   vcmls  vcmsl  2k
+ccml   vcmsl  0      5p
+vtopl  topl   0      {vdd*(1-topoff)}
+xswl   vxl topl vcmsl 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwvxl  vxl    0      20f
+
 .control
 set num_threads=1
-save v(vx) v(det) v(xdut.in1) v(xdut.out2) i(vmeas)
+
+* Step scale
+op
+let dtsv = v(ndts)
+let st5v = 5p*dtsv
+let st20v = 20p*dtsv
+let st50v = 50p*dtsv
+set st5 = "$&st5v"
+set st20 = "$&st20v"
+set st50 = "$&st50v"
+let vddv = v(vdd)
+set vddval = "$&vddv"
+
+* ---------------------------------------------------------------------------
+* Auto-zero loop: stage gain, loop gain, phase margin
+* ---------------------------------------------------------------------------
+
+* Stage gain at DC, from the closed loop: g1 = out1 + vbrk and in1 = out1
+dc vbrk -2m 2m 1m
+let az_stage_gain_dc = -(v(xlp.out1)[4] - v(xlp.out1)[0])/(v(g1l)[4] - v(g1l)[0])
+print az_stage_gain_dc
+
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(in1)/v(g1) with the
+* voltage injected, Ti = (current into in1's side)/(current into the gates)
+* with the current injected. Top-plate switch closed, then open.
+set pmlist = ( 0 1 )
+set pmmin = 1000
+foreach tof $pmlist
+  alterparam topoff = $tof
+  alterparam acv = 1
+  alterparam aci = 0
+  reset
+  ac dec 40 1k 20g
+  let tv = -v(in1l)/v(g1l)
+  set acv_plot = $curplot
+  alterparam acv = 0
+  alterparam aci = 1
+  reset
+  ac dec 40 1k 20g
+  let ifw = -i(vbrk)
+  let ti = (1 - ifw)/ifw
+  let tv2 = {$acv_plot}.tv
+  let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+  let tmag = mag(tl)
+  let tph = 180/pi*cph(tl)
+  let lgain = -1
+  meas ac lgain find tmag at=10k
+  let fug = -1
+  meas ac fug when tmag=1 fall=1
+  if fug > 0
+    let phu = 0
+    meas ac phu find tph at=fug
+    let pm = 180 + phu
+    let ugf = fug/1e6
+    if $tof = 0
+      let az_loop_gain_lf = lgain
+      let az_phase_margin_closed_deg = pm
+      let az_ugf_mhz = ugf
+      print az_loop_gain_lf
+      print az_phase_margin_closed_deg
+      print az_ugf_mhz
+    else
+      let az_phase_margin_open_deg = pm
+      let az_ugf_open_mhz = ugf
+      print az_phase_margin_open_deg
+      print az_ugf_open_mhz
+    end
+    if pm < $pmmin
+      set pmmin = "$&pm"
+    end
+  else
+    set pmmin = -1000
+  end
+end
+if $pmmin > -1000
+  let az_phase_margin_deg = $pmmin
+  print az_phase_margin_deg
+end
+alterparam acv = 0
+alterparam aci = 0
+alterparam topoff = 0
+
+save v(vx) v(det) v(xdut.in1) v(xdut.outn) v(xdut.xa) i(vmeas)
 
 * ---------------------------------------------------------------------------
 * Auto-zero settling against a long auto-zero
@@ -84,13 +213,13 @@ save v(vx) v(det) v(xdut.in1) v(xdut.out2) i(vmeas)
 
 alterparam topen = 600n
 reset
-tran 50p 603n
+tran $st50 603n 0 $st50
 let inlong = -100
 meas tran inlong find v(xdut.in1) at=601.5n
 set azlong = $&inlong
 alterparam topen = 100n
 reset
-tran 50p 103n
+tran $st50 103n 0 $st50
 let inshort = -100
 meas tran inshort find v(xdut.in1) at=101.5n
 if $azlong > -100 & inshort > -100
@@ -105,7 +234,7 @@ end
 * The lowest residue crosses at vout = 0.30 V, after a 2 ns run-up
 alterparam rate = 25
 reset
-tran 20p 300n
+tran $st20 300n 0 $st20
 let vxzero = -100
 let tcross = -1
 let tdet = -1
@@ -127,7 +256,7 @@ end
 
 alterparam vin = 0.4375
 reset
-tran 20p 300n
+tran $st20 300n 0 $st20
 let vxzero = -100
 let tcross = -1
 let tdet = -1
@@ -147,19 +276,19 @@ alterparam vin = 0.5
 
 * A 5 mV step on the dummy plate at 110 ns moves vx by about 0.27 mV and
 * keeps both gain stages linear. Trials and ramp are moved past the end.
-* tau_ns is the 63 % time of inverter 2.
+* tau_ns is the 63 % time of stage 2's output, the decision stage's input.
 alterparam shift = 1u
 alterparam step = 0.005
 reset
-tran 5p 120n
+tran $st5 120n 0 $st5
 let before = -100
 let after = -100
 let tmark = -1
-meas tran before find v(xdut.out2) at=109.9n
-meas tran after find v(xdut.out2) at=119n
+meas tran before find v(xdut.outn) at=109.9n
+meas tran after find v(xdut.outn) at=119n
 if before > -100 & after > -100
   let mark = before + 0.632*(after - before)
-  meas tran tmark when v(xdut.out2)=mark cross=1 from=110n
+  meas tran tmark when v(xdut.outn)=mark cross=1 from=110n
   if tmark > 0
     let tau_ns = 1e9*(tmark - 110.005n)
     print tau_ns
@@ -174,7 +303,7 @@ alterparam shift = 0
 
 alterparam rate = 4.5
 reset
-tran 20p 400n
+tran $st20 400n 0 $st20
 let vxzero = -100
 let tcross = -1
 let tdet = -1
@@ -190,7 +319,7 @@ end
 
 alterparam vin = 0.4375
 reset
-tran 20p 400n
+tran $st20 400n 0 $st20
 let vxzero = -100
 let tcross = -1
 let tdet = -1
@@ -210,7 +339,7 @@ alterparam vin = 0.5
 
 alterparam rate = 12
 reset
-tran 20p 500n
+tran $st20 500n 0 $st20
 let ivdd = -1
 let vxzero = -100
 let tdet = -1
@@ -237,7 +366,7 @@ end
 
 alterparam supstep = 0.05
 reset
-tran 20p 500n
+tran $st20 500n 0 $st20
 let vxzero = -100
 let tdet = -1
 meas tran vxzero find v(vx) at=101.5n
@@ -251,5 +380,163 @@ if $trip > -1000 & vxzero > -100 & tdet > 0
   end
 end
 alterparam supstep = 0
+
+* ---------------------------------------------------------------------------
+* Hold after the coarse stop, then the fine falling edge
+* ---------------------------------------------------------------------------
+* vx ramps up at the coarse rate (vout 12 mV/ns) from 4 mV (short run-up)
+* or 104 mV (long run-up) below its level at the start of the ramp. A first
+* run finds where vx is 0.5 mV above its level, and the rising trip (vx at
+* det's rise, less the level). The second run stops the ramp there, holds
+* vout for 100 ns, then ramps vout down at 2.4 mV/ns, so that vx falls at
+* about 0.25 mV/ns. det must reach 0.9 VDD and stay above it to the end of
+* the hold (fine_hold_ok; fine_hold_det_min_frac is its lowest level over
+* VDD from 5 ns after it got there), then fall when vx comes back down. The falling trip is vx at det's
+* fall less the level vx had at 101.5 ns; the fall delay is from vx
+* crossing that level on the way down. fine_runup_mv and
+* fine_delay_runup_mv are the long-minus-short differences referred to vout.
+
+set holdok = 1
+set holdmin = 10
+set finevin = ( 0.43606 0.55606 )
+set nfine = 0
+foreach vf $finevin
+  alterparam vin = $vf
+  alterparam rate = 12
+  alterparam vstop = 1.33
+  alterparam thold = 1u
+  alterparam frate = 0
+  reset
+  tran $st20 340n 0 $st20
+  let vxzero = -100
+  let vxstart = -100
+  let t05 = -1
+  let trise = -1
+  meas tran vxzero find v(vx) at=101.5n
+  meas tran vxstart find v(vx) at=224.9n
+  let lev05 = vxzero + 0.5m
+  meas tran t05 when v(vx)=lev05 rise=1 from=225.2n
+  meas tran trise when v(det)=0.9 rise=1 from=226n
+  set passone = 0
+  if t05 > 0 & trise > 0
+    set passone = 1
+    let vxr = 0
+    meas tran vxr find v(vx) at=$&trise
+    let rtrip = 1000*(vxr - vxzero)
+    set risetrip = "$&rtrip"
+    let smv = 1000*(vxstart - vxzero)
+    set startmv = "$&smv"
+    let vs = 0.25 + 12e6*(t05 - 225n)
+    set vsv = "$&vs"
+    let tend = t05 + 160n
+    set tendv = "$&tend"
+    let thend = t05 + 100n
+    set thendv = "$&thend"
+  end
+  if $passone = 0
+    set holdok = 0
+  else
+    alterparam vstop = $vsv
+    alterparam thold = 100n
+    alterparam frate = 2.4
+    reset
+    tran $st20 $tendv 0 $st20
+    let vxzero = -100
+    let trise = -1
+    meas tran vxzero find v(vx) at=101.5n
+    meas tran trise when v(det)=0.9 rise=1 from=226n
+    let thend = $thendv
+    let hvx = -100
+    meas tran hvx find v(vx) at=$thendv
+    * det must reach 0.9 VDD at least 20 ns before the hold ends and not fall
+    * back through it before the fine ramp
+    let vhi = 0.9*$vddval
+    let thi = -1
+    meas tran thi when v(det)=vhi rise=1 from=226n
+    let hmin = -1
+    if thi > 0 & thi < thend - 20n
+      let tdrop = -1
+      meas tran tdrop when v(det)=vhi fall=1 from=$&thi to=$thendv
+      if tdrop > 0
+        set holdok = 0
+      end
+      let thst = thi + 5n
+      meas tran hmin min v(det) from=$&thst to=$thendv
+    else
+      set holdok = 0
+    end
+    let hfrac = hmin/$vddval
+    if hfrac < $holdmin
+      set holdmin = "$&hfrac"
+    end
+    let tfall = -1
+    let tfc = -1
+    meas tran tfall when v(det)=0.9 fall=1 from=$thendv
+    meas tran tfc when v(vx)=vxzero fall=1 from=$thendv
+    if tfall > 0 & tfc > 0
+      let vxf = 0
+      meas tran vxf find v(vx) at=$&tfall
+      let fall_trip_mv = 1000*(vxf - vxzero)
+      let fall_delay_ns = 1e9*(tfall - tfc)
+      let hold_mv = 1000*(hvx - vxzero)
+      let rise_trip_mv = $risetrip
+      let start_mv = $startmv
+      let fall_vs_rise_mv = fall_trip_mv - rise_trip_mv
+      if $nfine = 0
+        let fine_start_short_mv = start_mv
+        let fine_hold_short_mv = hold_mv
+        let fine_rise_trip_short_mv = rise_trip_mv
+        let fine_fall_trip_short_mv = fall_trip_mv
+        let fine_fall_vs_rise_short_mv = fall_vs_rise_mv
+        let fine_fall_delay_short_ns = fall_delay_ns
+        print fine_start_short_mv
+        print fine_hold_short_mv
+        print fine_rise_trip_short_mv
+        print fine_fall_trip_short_mv
+        print fine_fall_vs_rise_short_mv
+        print fine_fall_delay_short_ns
+        set ftshort = "$&fall_trip_mv"
+        set fdshort = "$&fall_delay_ns"
+      else
+        let fine_start_long_mv = start_mv
+        let fine_hold_long_mv = hold_mv
+        let fine_rise_trip_long_mv = rise_trip_mv
+        let fine_fall_trip_long_mv = fall_trip_mv
+        let fine_fall_vs_rise_long_mv = fall_vs_rise_mv
+        let fine_fall_delay_long_ns = fall_delay_ns
+        print fine_start_long_mv
+        print fine_hold_long_mv
+        print fine_rise_trip_long_mv
+        print fine_fall_trip_long_mv
+        print fine_fall_vs_rise_long_mv
+        print fine_fall_delay_long_ns
+        set ftlong = "$&fall_trip_mv"
+        set fdlong = "$&fall_delay_ns"
+      end
+    else
+      set holdok = 0
+    end
+  end
+  let nfn = $nfine + 1
+  set nfine = "$&nfn"
+end
+let fine_hold_ok = $holdok
+let fine_hold_det_min_frac = $holdmin
+print fine_hold_ok
+print fine_hold_det_min_frac
+if fine_hold_ok > 0
+  * Differences between the run-ups, referred to vout (C_T/C2 = 9.6); the
+  * delay difference at vx's fine rate of 2.4/9.6 mV/ns
+  let fine_runup_mv = 9.6*abs($ftlong - $ftshort)
+  let fine_delay_runup_ps = 1000*abs($fdlong - $fdshort)
+  let fine_delay_runup_mv = 2.4*abs($fdlong - $fdshort)
+  print fine_runup_mv
+  print fine_delay_runup_ps
+  print fine_delay_runup_mv
+end
+alterparam vin = 0.5
+alterparam vstop = 1.33
+alterparam thold = 1u
+alterparam frate = 0
 .endc
 .end
