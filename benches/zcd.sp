@@ -18,6 +18,10 @@ zero-crossing detector on the stage-1 array
 .param frate   = 0
 .param acv     = 0
 .param aci     = 0
+.param acv2    = 0
+.param aci2    = 0
+.param acv3    = 0
+.param aci3    = 0
 .param topoff  = 0
 .param dts     = 1
 
@@ -96,17 +100,20 @@ rramp  vramps vout 100
 xdut   vddz 0 vx det az vbn vbp zcd
 
 * ---------------------------------------------------------------------------
-* Auto-zero loop, broken at the gates of inverter 1
+* Auto-zero loops, each broken at an amplifier input
 * ---------------------------------------------------------------------------
-* A second front end, held in its auto-zero phase: az high, so the real
-* switch ties out1 to in1, with C_AZ on vx and vx loaded as in that phase
-* (the array on plates that track VIN, the top-plate switch closed to a
-* vcm_s stand-in, vout on its hold level). The loop is broken between in1
-* (switch, C_AZ, wiring) and g1 (the input gates), with Middlebrook's
-* voltage and current injection; the 0 V source keeps the DC point.
-* topoff = 1 opens the top-plate switch, as in the last 1.5 ns of the phase.
+* More copies of the detector's parts, held in the auto-zero phase (az high,
+* azb low), so the real switches close the loops: S1 ties out1 to in1, S2
+* outn to in2, SA xa to ga. Each loop is broken between its switch side and
+* the gates it drives, with Middlebrook's voltage and current injection; the
+* 0 V source keeps the DC point and the switch's impedance stays in the loop.
+* Loop 1 (xlp): C_AZ on vx, and vx loaded as in that phase (the array on
+* plates that track VIN, the top-plate switch closed to a vcm_s stand-in,
+* vout on its hold level); topoff = 1 opens the top-plate switch, as in the
+* last 1.5 ns of the phase. Loop 2 (xlp2) and loop A (xlp3, xld) run with
+* the loops before them closed.
 vazh   azh    0      {vdd}
-xlp    vdd 0 vxl in1l g1l outl azh 0 vbn zcd_front
+xlp    vdd 0 vxl in1l g1l in2l in2l outl azh 0 vbn zcd_front
 vbrk   g1l    in1l   dc 0 ac {acv}
 ibrk   0      in1l   dc 0 ac {aci}
 xarl   vxl bl bl bl bl bl voutl caparray
@@ -120,6 +127,21 @@ ccml   vcmsl  0      5p
 vtopl  topl   0      {vdd*(1-topoff)}
 xswl   vxl topl vcmsl 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwvxl  vxl    0      20f
+xldl   vdd 0 outl gal gal xal azh 0 vbn zcd_dec
+xlp2   vdd 0 vxm in1m in1m in2m g2m outm azh 0 vbn zcd_front
+vbrk2  g2m    in2m   dc 0 ac {acv2}
+ibrk2  0      in2m   dc 0 ac {aci2}
+vvxm   vxms   0      {vcm}
+rvxm   vxms   vxm    3k
+cvxm   vxm    0      1.2p
+xldm   vdd 0 outm gam gam xam azh 0 vbn zcd_dec
+xlp3   vdd 0 vxn in1n in1n in2n in2n outn3 azh 0 vbn zcd_front
+vvxn   vxns   0      {vcm}
+rvxn   vxns   vxn    3k
+cvxn   vxn    0      1.2p
+xld    vdd 0 outn3 gan gin xan azh 0 vbn zcd_dec
+vbrk3  gin    gan    dc 0 ac {acv3}
+ibrk3  0      gan    dc 0 ac {aci3}
 
 .control
 set num_threads=1
@@ -140,29 +162,70 @@ set vddval = "$&vddv"
 * Auto-zero loop: stage gain, loop gain, phase margin
 * ---------------------------------------------------------------------------
 
-* Stage gain at DC, from the closed loop: g1 = out1 + vbrk and in1 = out1
+* Stage gains at DC, from the closed loops: g = out + vbrk, in = out
 dc vbrk -2m 2m 1m
 let az_stage_gain_dc = -(v(xlp.out1)[4] - v(xlp.out1)[0])/(v(g1l)[4] - v(g1l)[0])
 print az_stage_gain_dc
+dc vbrk2 -2m 2m 1m
+let az_stage2_gain_dc = -(v(outm)[4] - v(outm)[0])/(v(g2m)[4] - v(g2m)[0])
+print az_stage2_gain_dc
+dc vbrk3 -0.2m 0.2m 0.1m
+let az_stagea_gain_dc = -(v(xan)[4] - v(xan)[0])/(v(gin)[4] - v(gin)[0])
+print az_stagea_gain_dc
 
-* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(in1)/v(g1) with the
-* voltage injected, Ti = (current into in1's side)/(current into the gates)
-* with the current injected. Top-plate switch closed, then open.
-set pmlist = ( 0 1 )
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(in)/v(g) with the
+* voltage injected, Ti = (current into in's side)/(current into the gates)
+* with the current injected. Cases: loop 1 with the top-plate switch closed
+* (0) and open (1), loop 2 (2), loop A (3). az_phase_margin_deg is the
+* smallest of the four.
+set pmlist = ( 0 1 2 3 )
 set pmmin = 1000
-foreach tof $pmlist
-  alterparam topoff = $tof
-  alterparam acv = 1
-  alterparam aci = 0
+foreach lc $pmlist
+  if $lc < 2
+    alterparam topoff = $lc
+    alterparam acv = 1
+  end
+  if $lc = 2
+    alterparam acv2 = 1
+  end
+  if $lc = 3
+    alterparam acv3 = 1
+  end
   reset
-  ac dec 40 1k 20g
-  let tv = -v(in1l)/v(g1l)
+  ac dec 40 1k 50g
+  if $lc < 2
+    let tv = -v(in1l)/v(g1l)
+  end
+  if $lc = 2
+    let tv = -v(in2m)/v(g2m)
+  end
+  if $lc = 3
+    let tv = -v(gan)/v(gin)
+  end
   set acv_plot = $curplot
   alterparam acv = 0
-  alterparam aci = 1
+  alterparam acv2 = 0
+  alterparam acv3 = 0
+  if $lc < 2
+    alterparam aci = 1
+  end
+  if $lc = 2
+    alterparam aci2 = 1
+  end
+  if $lc = 3
+    alterparam aci3 = 1
+  end
   reset
-  ac dec 40 1k 20g
-  let ifw = -i(vbrk)
+  ac dec 40 1k 50g
+  if $lc < 2
+    let ifw = -i(vbrk)
+  end
+  if $lc = 2
+    let ifw = -i(vbrk2)
+  end
+  if $lc = 3
+    let ifw = -i(vbrk3)
+  end
   let ti = (1 - ifw)/ifw
   let tv2 = {$acv_plot}.tv
   let tl = (tv2*ti - 1)/(tv2 + ti + 2)
@@ -177,18 +240,35 @@ foreach tof $pmlist
     meas ac phu find tph at=fug
     let pm = 180 + phu
     let ugf = fug/1e6
-    if $tof = 0
+    if $lc = 0
       let az_loop_gain_lf = lgain
       let az_phase_margin_closed_deg = pm
       let az_ugf_mhz = ugf
       print az_loop_gain_lf
       print az_phase_margin_closed_deg
       print az_ugf_mhz
-    else
+    end
+    if $lc = 1
       let az_phase_margin_open_deg = pm
       let az_ugf_open_mhz = ugf
       print az_phase_margin_open_deg
       print az_ugf_open_mhz
+    end
+    if $lc = 2
+      let az2_loop_gain_lf = lgain
+      let az2_phase_margin_deg = pm
+      let az2_ugf_mhz = ugf
+      print az2_loop_gain_lf
+      print az2_phase_margin_deg
+      print az2_ugf_mhz
+    end
+    if $lc = 3
+      let aza_loop_gain_lf = lgain
+      let aza_phase_margin_deg = pm
+      let aza_ugf_mhz = ugf
+      print aza_loop_gain_lf
+      print aza_phase_margin_deg
+      print aza_ugf_mhz
     end
     if pm < $pmmin
       set pmmin = "$&pm"
@@ -196,13 +276,14 @@ foreach tof $pmlist
   else
     set pmmin = -1000
   end
+  alterparam aci = 0
+  alterparam aci2 = 0
+  alterparam aci3 = 0
 end
 if $pmmin > -1000
   let az_phase_margin_deg = $pmmin
   print az_phase_margin_deg
 end
-alterparam acv = 0
-alterparam aci = 0
 alterparam topoff = 0
 
 save v(vx) v(det) v(xdut.in1) v(xdut.outn) v(xdut.xa) i(vmeas)

@@ -1,109 +1,133 @@
 * ---------------------------------------------------------------------------
 * zcd.sp   auto-zeroed zero-crossing detector
 * ---------------------------------------------------------------------------
-* vx -> C_AZ -> in1 -> stage 1 -> out1 -> stage 2 -> outn -> decision stage A
-* -> xa -> NOR with az -> det. det rises when vx rises through the level it
-* had when the auto-zero opened, and falls when vx falls back through it.
+* vx -> C_AZ -> in1 -> stage 1 -> out1 -> C_AZ2 -> in2 -> stage 2 -> outn
+*    -> C_O -> ga -> decision stage A -> xa -> NOR with az -> det
+* det rises when vx rises through the level it had when az fell, and falls
+* when vx falls back through it.
 *
 * Gain stages. Each is an lvt NMOS input and an lvt NMOS diode in parallel,
-* fed by a PMOS source. Every input, diode, cascode and clamp device is the
-* same unit (w=0.42 l=0.15) at the same current per unit, so an input at the
-* common rest level V* gives an output at V*: stage 1's output at the
-* auto-zero level is stage 2's rest, and stage 2's output is the trip of A.
-* The gain follows the input-to-diode unit ratio: 3.26 and 3.93 at tt (12.8
-* together, 0.83 GHz; 12.4 and 0.61 GHz at ss_hot). A diode load keeps every
-* output node at a few tens of kohm, so no stage keeps a memory of its
-* overdrive longer than a few hundred ps, and the stages share no reference
-* node.
+* fed by PMOS sources, all of one unit (w=0.42 l=0.15 NMOS, w=0.42 l=0.5
+* PMOS). The diode load holds every output at a few tens of kohm and soft-
+* limits it high, so no stage keeps a memory of its overdrive for more than
+* a few hundred ps. Gains at tt: stage 1 3.93, stage 2 3.92 (stage 2 runs at
+* 2.3 times the current per NMOS unit, for speed); A about 80.
 *
-* Bias. Two legs mirror vbn (1.6 uA each at tt) into PMOS diodes of their
-* own, each decoupled to VDD by a 0.2 pF MIM capacitor, so a VDD step
-* reaches both sides of every PMOS source together. Leg A feeds only the two
-* gain stages, whose sources never leave saturation; leg B feeds the
-* decision stage and the cascode bias and nothing else, so A's switching
-* stays off the gain stages. When det rises, leg A moves 0.14 mV and leg B
-* 0.9 mV peak to peak (ss_cold), against the 10 mV that the old decision
-* stage put on vbp. vbp is not used.
+* Three auto-zero loops, all opened by az. Minimum-size units mismatch by
+* tens of mV, so no stage is DC-coupled to the next (with stage 2 DC-coupled
+* to stage 1, 1 of 6 mismatch samples at tt left stage 2 railed at the end
+* of the auto-zero, and the trip spread 11 mV at vx):
+*   loop 1: in1 to out1 (C_AZ about 1 pF on vx);
+*   loop 2: in2 to outn (C_AZ2 62.5 fF from out1) biases stage 2 at its own
+*           rest whatever stage 1 and 2 mismatch;
+*   loop A: ga to xa (C_O 31 fF from outn) stores outn's level at the end of
+*           the auto-zero as A's trip, so stage 1's and stage 2's errors at
+*           that instant (mismatch, and the part of the top-plate step that
+*           loop 1 has not settled) and A's own offset cancel.
+* What remains is the charge of the switches as they open. Each has a dummy
+* with both ends on the floating side, driven by azb one kit inverter later;
+* S2's dummy is half its size. Over 8 mismatch samples at tt the rising trip
+* at 12 mV/ns spreads 2.55 to 3.34 mV and det stays high at 0.44 mV above
+* vx's level in every one.
 *
-* Currents at tt: stage 1 18.0 uA, stage 2 11.3 uA, A 6.1 uA, legs and
-* cascode bias 4.7 uA; 41.2 uA from VDD averaged over a conversion (74 uW),
-* 28 to 56 uA over the corners.
+* Bias. Two legs mirror vbn into PMOS diodes of their own, each decoupled to
+* VDD by a 0.2 pF MIM capacitor, so a VDD step reaches both sides of every
+* PMOS source together. Leg A feeds only the gain stages; leg B feeds A and
+* the cascode bias, so A's switching stays off the gain stages (when det
+* rises leg A moves 0.3 mV and leg B 0.8 mV, against 10 mV on vbp from the
+* old decision stage). vbp is not used.
 *
-* Decision stage A. The input unit's drain is held near V* by a cascode whose
-* gate is two stacked units, so A trips at V* without the DIBL shift (about
-* 15 mV between Vds = V* and 0.9 V) of a bare lvt unit. Its output xa is
-* clamped near 2 V* by two stacked units, which shortens the swing to the NOR
-* threshold and keeps A's source saturated where VDD allows (not at
-* ss_cold, where 2 V* is above VDD less its saturation voltage). A small NOR
-* of minimum devices gates det low during the auto-zero and makes det.
+* Currents at tt: stage 1 21.8 uA, stage 2 25.4 uA, A 7.2 uA, legs and
+* cascode bias 4.7 uA; 59.4 uA from VDD averaged over a conversion (107 uW),
+* 40.7 to 81.1 uA over the corners.
 *
-* zcd_front holds C_AZ, the auto-zero switch and the two gain stages, with
-* the gate of stage 1 (g1) brought out so the bench can break the auto-zero
-* loop at the inverter input; zcd ties g1 to in1.
+* Decision stage A. Its input's drain is held by a cascode whose gate is two
+* stacked units, and its output xa is clamped near 2 V* by two more, which
+* shortens the swing to the NOR's threshold and keeps A's source saturated
+* where VDD allows. A NOR of minimum devices holds det low during the
+* auto-zero and makes det.
+*
+* zcd_front (C_AZ, C_AZ2, their switches, leg A, the gain stages) brings out
+* the gates g1 and g2, and zcd_dec (leg B, C_O, SA, A) the gate gai, so the
+* bench can break each loop at an amplifier input; zcd ties them.
 * ---------------------------------------------------------------------------
 
-.subckt zcd_front VDD VSS vx in1 g1 outn az azb vbn
+.subckt zcd_front VDD VSS vx in1 g1 in2 g2 outn az azb vbn
 
 * Coupling capacitor, about 1 pF, top plate on the floating input
 xcaz     in1    vx   sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* Auto-zero switch and a dummy with both ends on in1, driven by azb, which
-* rises one kit inverter after az falls. A half-size dummy (w=0.42) takes
-* back the overlap and channel charge the switch leaves on in1. The loop
-* cannot follow all of the top-plate switch's step on vx in the 1.5 ns
-* before az falls (its time constant is 1.5 to 3 ns), which leaves in1 about
-* 0.3 mV low; the dummy is 1.5 times half-size so that its extra charge
-* raises in1 by about as much. The net trip is 0.07 to 0.13 mV above vx's
-* level at every corner, against 0.28 to 0.49 mV with w=0.42.
+* S1 and its half-size dummy
 xaz      in1    az   out1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xazd     in1    azb  in1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
+xazd     in1    azb  in1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Leg A: 1.7 uA from vbn into a PMOS diode; each w=0.42 l=0.5 source below
-* carries about twice that
+* Leg A: about 1.6 uA from vbn into a PMOS diode; each w=0.42 l=0.5 source
+* below carries about 3.6 uA
 xbna     pa     vbn  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.69 l=2 ad=0.2 as=0.2 pd=1.96 ps=1.96
 xbpa     pa     pa   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcpa     pa     VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Stage 1: 5 sources, 8 input units, 2 diode units
-xp1      out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn1      out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1      out1   out1 VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Stage 1: 6 sources, 10 input units, 2 diode units
+xp1      out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1      out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1      out1   out1 VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Stage 2: 3 sources, 5 input units, 1 diode unit
-xp2      outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn2      outn   out1 VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2      outn   outn VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* C_AZ2 (bottom plate on out1), S2 and its dummy. Regular devices: S2 sees
+* 0.7 V across it while outn is low through a long run-up.
+xcaz2    in2    out1 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xaz2     in2    az   outn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xazd2    in2    azb  in2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Estimated wiring
+* Stage 2: 7 sources, 5 input units, 1 diode unit
+xp2      outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=7  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2      outn   g2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2      outn   outn VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Estimated wiring; out1 also carries C_AZ2's bottom plate
 cwin1    in1    VSS  2f
-cwout1   out1   VSS  2f
+cwout1   out1   VSS  4f
+cwin2    in2    VSS  2f
 cwoutn   outn   VSS  2f
 .ends zcd_front
 
-.subckt zcd VDD VSS vx det az vbn vbp
+.subckt zcd_dec VDD VSS outn ga gai xa az azb vbn
 
-xazi     az     VSS VSS VDD VDD azb sky130_fd_sc_hd__inv_1
-xfe      VDD VSS vx in1 in1 outn az azb vbn zcd_front
-
-* Leg B: decision stage and cascode bias only
+* Leg B
 xbnb     pb     vbn  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.69 l=2 ad=0.2 as=0.2 pd=1.96 ps=1.96
 xbpb     pb     pb   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcpb     pb     VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Cascode bias: two stacked units at about the unit current, vcas = V* plus
-* one unit's gate-source voltage with the same body effect as the cascode
+* Cascode bias: two stacked units
 xpc      vcas   pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdc1     vcas   vcas vc1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdc2     vc1    vc1  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Decision stage A: 2 sources, 4 cascode units, 4 input units
-xpA      xa     pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcA      xa     vcas ya   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnA      ya     outn VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* C_O (half a unit, bottom plate on ga), SA and its dummy; long devices leak
+* less while xa sits at its clamp through a long run-up
+xcao     outn   ga   sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+xsa      ga     az   xa   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsad     ga     azb  ga   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Clamp of xa at about 2 V*
+* Decision stage A: 2 sources, 2 cascode units, 2 input units
+xpA      xa     pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcA      xa     vcas ya   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnA      ya     gai  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Clamp of xa near 2 V*
 xk1      xa     xa   xk   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xk2      xk     xk   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Estimated wiring; ga also carries C_O's bottom plate
+cwga     ga     VSS  4f
+cwxa     xa     VSS  2f
+cwya     ya     VSS  1f
+.ends zcd_dec
+
+.subckt zcd VDD VSS vx det az vbn vbp
+
+xazi     az     VSS VSS VDD VDD azb sky130_fd_sc_hd__inv_1
+xfe      VDD VSS vx in1 in1 in2 in2 outn az azb vbn zcd_front
+xdec     VDD VSS outn ga ga xa az azb vbn zcd_dec
 
 * det = NOR(xa, az), minimum devices so that xa carries little load
 xgn1     det    xa   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -113,6 +137,4 @@ xgp2     det    az   gm   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 
 * Estimated wiring
 cwvx     vx     VSS  20f
-cwxa     xa     VSS  2f
-cwya     ya     VSS  1f
 .ends zcd
