@@ -357,7 +357,8 @@ alterparam vin = 0.5
 
 * A 5 mV step on the dummy plate at 110 ns moves vx by about 0.27 mV and
 * keeps both gain stages linear. Trials and ramp are moved past the end.
-* tau_ns is the 63 % time of stage 2's output, the decision stage's input.
+* tau_ns is the 63 % time of stage 2's output, which drives the decision
+* stage through C_O.
 alterparam shift = 1u
 alterparam step = 0.005
 reset
