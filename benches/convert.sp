@@ -46,14 +46,22 @@ rvin vin_pin vin 500
 * Time step at the strobes
 * ---------------------------------------------------------------------------
 * Each strobe's rising edge opens a window of about 2 ns, a high-pass of the
-* two strobes, in which a second forcing capacitor holds the step near
-* strobe_period / 20 while the comparators regenerate. step-check halves it.
-.param strobe_period = 4n
+* two strobes, in which a further forcing capacitor holds the step near a
+* sixth of strobe_period while the comparators regenerate. Stage 2's sample
+* of vout sets the code, so a window from the fall of s2_top at the pin to
+* a few ns after s2_top_o has fallen covers it too. step-check halves both
+* periods.
+.param strobe_period = 1.236n
 bstb   stbw  0 v = (v(xcore.stb1) + v(xcore.stb2)) / {vdd}
 cstbh  stbw  stbh 1p
 rstbh  stbh  0 2k
 bstbf  stbf  0 v = min(1, max(0, v(stbh))) * sin(6.2832 * time / {strobe_period})
 cstbf  stbf  0 1p
+bs2w   s2w   0 v = (1 - v(s2_top) / {vdd}) * v(xcore.s2_top_o) / {vdd}
+rs2w   s2w   s2t 1k
+cs2w   s2t   0 1p
+bs2f   s2f   0 v = min(1, max(v(s2w), 2 * v(s2t))) * sin(6.2832 * time / {sample_period})
+cs2f   s2f   0 1p
 
 * ---------------------------------------------------------------------------
 * Stage-1 bits from the logic

@@ -4,19 +4,22 @@
 * The including bench supplies vdda (VDD behind 1 ohm) and drives the
 * control lines of xcore.
 
-* chgtol raises the charge floor of the truncation check to reltol x chgtol
-* = 0.1 fC (under 0.1 uV on vx). The default floor held the steps of small
-* gate nodes and doubled the time points of the switching phases.
-.options reltol=1e-3 chgtol=1e-13 klu
+* At the default reltol of 1e-3 a held vout drifted by 0.4 mV in 150 ns
+* and single levels moved by up to 1.2 mV when the forced steps below were
+* halved; at 3e-4 they move by 0.2 mV at most. chgtol sets the charge floor
+* of the truncation check: the default held the steps of small gate nodes
+* and doubled the time points of the switching phases.
+.options reltol=3e-4 chgtol=1e-13 klu
 
 * ---------------------------------------------------------------------------
 * Time step
 * ---------------------------------------------------------------------------
-* Latch nodes of a few fF sit under the raised charge floor, so a step could
-* carry a latch across to its other state before its input had moved. Each
-* latch output is copied by a B source onto a 1 pF capacitor of its own: any
-* jump of the latch is then a large charge step, which the truncation check
-* rejects and resolves with small steps. Nothing loads the core.
+* Latch nodes of a few fF sit under the raised charge floor. Each latch
+* output is also copied by a B source onto a 1 pF capacitor of its own, so
+* that once a latch moves the truncation check holds the next steps short.
+* It cannot reject the step in which a jump begins, because its tolerance
+* grows with that step's own current, so the windows below shorten the step
+* before each event. Nothing loads the core.
 bmdet  mdet  0 v = v(xcore.det)
 cmdet  mdet  0 1p
 bmstop mstop 0 v = v(xcore.xresamp.stop)
@@ -28,18 +31,44 @@ cmq1   mq1   0 1p
 bmq2   mq2   0 v = v(xcore.xcmp2.q)
 cmq2   mq2   0 1p
 
-* Through the fine phase, from det's rise or the coarse stop to a few ns
-* after the fine stop, a sine of period step_period on another 1 pF
-* capacitor holds the step near step_period / 20, so the slow fall of det
-* and the fine stop are resolved. Elsewhere the step grows to the 1 ns of
-* each deck's tran line. step-check halves step_period.
-.param step_period = 1n
+* Sines on further 1 pF capacitors hold the step small where an event sets
+* a figure, gated by the state of the ramp. Their periods are kept off whole
+* fractions of the 1 ns step of the tran lines, because a sine sampled once a
+* period looks constant to the truncation check and forces nothing. The step
+* comes out near a sixth of the period. step-check halves every period.
+*
+* Approach: from the start of the ramp to the coarse stop, weighted by how
+* near vx is to its sampled level and falling off steeply beyond about
+* 4 mV. Stage 1 of the detector sits at its own trip during the auto-zero,
+* so its input less its output is (G1 + 1) times vx's distance from that
+* level, zero at the crossing at every corner. The window opens a few ns
+* before det rises, so that no step spans det's rise, the coarse stop and
+* the arming of the fine latch together.
+.param approach_period = 1.236n
+bnear  near  0 v = (v(xcore.xzcd.in1) - v(xcore.xzcd.xfe.out1)) / 0.02
+bapp   appf  0 v = v(xcore.run) / {vdd} * (1 - v(xcore.xresamp.stop) / {vdd})
++              / (1 + v(near) * v(near) * v(near) * v(near)) * sin(6.2832 * time / {approach_period})
+capp   appf  0 1p
+
+* Fine phase: from det's rise or the coarse stop to a few ns after the fine
+* stop (an RC tail), so that the fall of det and the fine stop are resolved.
+.param step_period = 0.191n
 bwin   win   0 v = min(1, 50 * v(xcore.det) / {vdd} + v(xcore.xresamp.stop) / {vdd})
 +              * (1 - v(xcore.xresamp.fstop) / {vdd}) * v(xcore.run) / {vdd}
 rwin   win   winf 1k
 cwin   winf  0 0.3p
 bstep  stepf 0 v = min(1, max(v(win), v(winf))) * sin(6.2832 * time / {step_period})
 cstep  stepf 0 1p
+
+* Sampling: from the fall of s1_top at the core's pin, through the top
+* plate's opening, until a few ns after the auto-zero has opened (az_o), so
+* that the window follows the timing cell's delays at every corner.
+.param sample_period = 0.191n
+bsmpw  smpw  0 v = (1 - v(s1_top) / {vdd}) * v(xcore.az_o) / {vdd}
+rsmpw  smpw  smpt 1k
+csmpw  smpt  0 1p
+bsmp   smpf  0 v = min(1, max(v(smpw), 2 * v(smpt))) * sin(6.2832 * time / {sample_period})
+csmp   smpf  0 1p
 
 * References behind 50 ohm
 vref_src  vref_src  0 {vref}

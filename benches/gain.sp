@@ -5,7 +5,7 @@ beazc gain: residue gain from two inputs 100 mV apart, k1 forced to 7, bench con
 
 * The amplifier runs on bench controls with stage 2 idle, so the figure is
 * the residue amplifier's own gain. Stage 2's disturbance of the sampled
-* levels is in the residue bench, where stage 2 converts.
+* levels is in convert.
 .include $ROOT/benches/amp.inc
 
 * Supply, 1 ohm

@@ -1,9 +1,12 @@
-beazc residue: amplifier transfer with k1 forced to 7, stage 2 converting
+beazc residue: amplifier transfer with k1 forced to 7, bench controls
 * ---------------------------------------------------------------------------
 * residue.sp   residue transfer over VCM +/- VREF/16
 * ---------------------------------------------------------------------------
 
-.include $ROOT/benches/frame.inc
+* Bench controls replay the frame with both comparators idle and stage 2
+* not converting, which costs less than half the time of the frame with its
+* logic. Stage 2's conversions during stage-1 sampling are in convert.
+.include $ROOT/benches/amp.inc
 
 * Supply, 1 ohm
 vsup vdd_src 0 {vdd}
@@ -20,35 +23,36 @@ vb0 s1_b0 0 {vdd}
 * ---------------------------------------------------------------------------
 * Eleven levels in alternating order, three of them at the bottom of the
 * range (vout 0.30, 0.31 and 0.33 V), each stepped at h1 of its own frame.
-* Frames 0 and 1 are discarded.
+* Frame 0 is discarded.
 .param vbase = {7*vref/16}
-.param r1  = 0.05
-.param r2  = 0
-.param r3  = 0.125
-.param r4  = 0.00125
-.param r5  = 0.1125
-.param r6  = 0.00375
-.param r7  = 0.1
-.param r8  = 0.025
-.param r9  = 0.0875
-.param r10 = 0.0375
-.param r11 = 0.075
-.param r12 = 0.0625
-vin_src vin_pin 0 pwl(0 {vbase+r1}
-+ 1085n {vbase+r1} 1087n {vbase+r2}
-+ 1585n {vbase+r2} 1587n {vbase+r3}
-+ 2085n {vbase+r3} 2087n {vbase+r4}
-+ 2585n {vbase+r4} 2587n {vbase+r5}
-+ 3085n {vbase+r5} 3087n {vbase+r6}
-+ 3585n {vbase+r6} 3587n {vbase+r7}
-+ 4085n {vbase+r7} 4087n {vbase+r8}
-+ 4585n {vbase+r8} 4587n {vbase+r9}
-+ 5085n {vbase+r9} 5087n {vbase+r10}
-+ 5585n {vbase+r10} 5587n {vbase+r11}
-+ 6085n {vbase+r11} 6087n {vbase+r12})
+.param r0  = 0.05
+.param r1  = 0
+.param r2  = 0.125
+.param r3  = 0.00125
+.param r4  = 0.1125
+.param r5  = 0.00375
+.param r6  = 0.1
+.param r7  = 0.025
+.param r8  = 0.0875
+.param r9  = 0.0375
+.param r10 = 0.075
+.param r11 = 0.0625
+vin_src vin_pin 0 pwl(0 {vbase+r0}
++  585n {vbase+r0}   587n {vbase+r1}
++ 1085n {vbase+r1}  1087n {vbase+r2}
++ 1585n {vbase+r2}  1587n {vbase+r3}
++ 2085n {vbase+r3}  2087n {vbase+r4}
++ 2585n {vbase+r4}  2587n {vbase+r5}
++ 3085n {vbase+r5}  3087n {vbase+r6}
++ 3585n {vbase+r6}  3587n {vbase+r7}
++ 4085n {vbase+r7}  4087n {vbase+r8}
++ 4585n {vbase+r8}  4587n {vbase+r9}
++ 5085n {vbase+r9}  5087n {vbase+r10}
++ 5585n {vbase+r10} 5587n {vbase+r11})
 rvin vin_pin vin 500
 
 .csparam vbase = {vbase}
+.csparam r1 = {r1}
 .csparam r2 = {r2}
 .csparam r3 = {r3}
 .csparam r4 = {r4}
@@ -59,7 +63,6 @@ rvin vin_pin vin 500
 .csparam r9 = {r9}
 .csparam r10 = {r10}
 .csparam r11 = {r11}
-.csparam r12 = {r12}
 .csparam vrefl_nominal = {vrefl}
 
 * ---------------------------------------------------------------------------
@@ -67,20 +70,19 @@ rvin vin_pin vin 500
 * ---------------------------------------------------------------------------
 .control
 save v(xcore.vout) v(xcore.vx) v(xcore.det) v(xcore.s1_top_o)
-tran 1n 6560n
+tran 1n 6060n
 
-compose residues values $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11 $&r12
+compose residues values $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11
 echo "reference $&vrefl_nominal $&vbase"
 
-* vout 5 ns before stage 2 samples it. The logic's own k1 comes from the
-* idle stage-1 comparator here, so its output code is not read. The
-* overshoot of a level is vout at the end less vout where vx last fell
-* through its sampled level, taken 0.5 ns after the top plate opened.
+* vout 5 ns before stage 2 samples it. The overshoot of a level is vout at
+* the end less vout where vx last fell through its sampled level, taken
+* 0.5 ns after the top plate opened.
 let overshoots = vector(11)
 let measured = 0
 let last_stop_ns = -1
-let frame = 2
-while frame <= 12
+let frame = 1
+while frame <= 11
   let t_start = 60e-9 + 500e-9 * frame
   let t_hold = t_start + 495e-9
   let t_h4 = t_start + 99e-9
@@ -100,19 +102,19 @@ while frame <= 12
   if vout_held > 0 and t_cross > t_h9 and t_last > t_cross
     meas tran vout_cross find v(xcore.vout) at=$&t_cross
     let overshoot = vout_held - vout_cross
-    let overshoots[frame - 2] = overshoot
+    let overshoots[frame - 1] = overshoot
     echo "overshoot $&frame $&overshoot"
     let measured = measured + 1
   end
-  if frame = 3 and t_last > t_h9
+  if frame = 2 and t_last > t_h9
     let last_stop_ns = (t_last - t_start) * 1e9
   end
-  let vin_now = vbase + residues[frame - 2]
+  let vin_now = vbase + residues[frame - 1]
   echo "sample $&frame $&vin_now $&vout_held"
   let frame = frame + 1
 end
 
-* The top level (vout 1.30 V) is frame 3
+* The top level (vout 1.30 V) is frame 2
 if measured = 11
   let overshoot_spread_mv = 1000 * (vecmax(overshoots) - vecmin(overshoots))
   print overshoot_spread_mv

@@ -3,7 +3,10 @@ beazc supply_step: mid-range amplified output against 50 mV supply steps
 * supply_step.sp   vout shift after supply steps between conversions
 * ---------------------------------------------------------------------------
 
-.include $ROOT/benches/frame.inc
+* Bench controls replay the frame with stage 2 idle. The row reads only the
+* shift of vout between frames, and with one input level stage 2's
+* conversion would disturb every frame alike.
+.include $ROOT/benches/amp.inc
 
 * ---------------------------------------------------------------------------
 * Supply

@@ -2,14 +2,17 @@
 beazc architecture
 ===================
 
-Revision 5. Revision 4 followed revision 3 of the plan with the changes made
+Revision 6. Revision 4 followed revision 3 of the plan with the changes made
 while the first transistor-level converter was built: a reference node of
 its own for each comparator, strobes timed from the DAC enable and the
 request that travels with each trial, delays in the timing block set by the
 bias, one bias from VREFH for every block, and a logic of two register
 banks, one for each clock edge. Revision 5 replaces the single ramp with a
 two-phase ramp, whose final stop no longer depends on how far the output
-ran, and builds every timing delay from one delay element.
+ran, and builds every timing delay from one delay element. Revision 6
+auto-zeroes every stage of the zero-crossing detector, so that the
+mismatch of its minimum-size devices no longer moves the trip, and holds
+the simulator's time step small at each event that sets a figure.
 
 1. Design
 =========
@@ -73,8 +76,9 @@ logic. The blocks are listed in the table below.
        front of an NMOS-input StrongARM and an SR latch; one for each stage
      - VDD VSS vbp inp inn stb out
    * - zcd
-     - C_AZ of about 1 pF, lvt inverter 1 starved from the bias with its
-       auto-zero switch, inverter 2
+     - C_AZ of about 1 pF, two diode-loaded lvt gain stages each
+       AC-coupled and auto-zeroed, a cascoded decision stage whose trip is
+       stored on C_O at the end of the auto-zero, a NOR that makes det
      - VDD VSS vx det az vbn vbp
    * - resamp
      - bias from VREFH through res_high_po (vbn, vbp for every block), long-L
@@ -103,6 +107,16 @@ node is sampled from vcm_s at the same instant as the node it is compared
 with, through a matched switch, and then floats. The kick of the input pair
 and the injection of the switches are then common mode, and a disturbance of
 vcm_s after sampling reaches neither input.
+
+The detector has three auto-zero loops, all opened by az just after the
+stage-1 top plate. Stage 1 is closed from its output to its input through
+C_AZ on vx, stage 2 from its output to its input through a 62.5 fF
+capacitor from stage 1's output, and the decision stage stores stage 2's
+output level on C_O as its own trip. The minimum-size devices mismatch by
+tens of mV, and with stage 2 coupled directly to stage 1 the trip spread
+about 11 mV at vx over mismatch. With every stage auto-zeroed, only the
+charge of the three switches as they open is left, each with a dummy
+driven one kit inverter later.
 
 3. Frame
 ========
@@ -233,17 +247,19 @@ figures are listed below.
        h0 while stage 2 samples a vout of 0.77 V
      - code_error_lsb, power_mw, vout_sample_shift_mv
    * - residue
-     - k1 forced to 7, eleven inputs in alternating order, three at the
-       bottom of the range, stage 2 converting
+     - k1 forced to 7, eleven inputs in alternating order in frames 1 to
+       11, three at the bottom of the range, on bench controls with stage 2
+       idle
      - linearity_mv, offset_in_mv, overshoot_spread_mv, last_stop_ns
    * - supply_step
-     - Mid-range input, 50 mV supply steps during track: toward 1.8 V and
-       back, then the other way and back where the range allows (up and down
-       at 1.80 V); the largest absolute shift is the figure
+     - Mid-range input on bench controls, 50 mV supply steps during track:
+       toward 1.8 V and back, then the other way and back where the range
+       allows (up and down at 1.80 V); the largest absolute shift is the
+       figure
      - shift_mv
    * - gain
-     - Two inputs at 62.5 mV +/- 50 mV residue in frames 1 and 2, over 30
-       mismatch samples
+     - Two inputs at 62.5 mV +/- 50 mV residue in frames 1 and 2 on bench
+       controls, over 30 mismatch samples
      - gain
    * - comparator, zcd, timing, resamp, sar1_dac, sar2_dac, refs
      - Each block on its in-circuit neighbours or their stand-ins
@@ -252,14 +268,39 @@ figures are listed below.
 Every error figure with only a maximum is a worst absolute value.
 
 The converter benches hold the time step small only where an event sets a
-figure. With a fixed 1 ns step the fine stop falls anywhere inside a step,
-and single levels moved by several mV with a change of tolerance alone.
-Bench B sources copy det, the two stop latches and the two comparator
-latches onto 1 pF capacitors, so the truncation check resolves every edge
-of those nodes. Through the fine phase a further 1 pF capacitor is driven
-with a sine of period step_period (1 ns), which holds the step near 0.05 ns
-through the slow fall of det and the fine stop; elsewhere the step grows to
-1 ns. In ``convert`` a third capacitor does the same for about 2 ns after
-each strobe edge (strobe_period 4 ns). ``make step-check`` runs residue and
-convert at tt again with both periods halved and records the change of every
-level and code in the design notes.
+figure, and keep 1 ns steps elsewhere. A sine on a bench capacitor, driven
+by a B source and gated by the state of the circuit, holds the step near a
+sixth of its period. The windows are listed below.
+
+.. list-table:: Forced time step
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Window
+     - Open
+     - Period
+   * - sampling
+     - 100.5 to 109 ns into each frame, around the stage-1 top plate and
+       the auto-zero opening
+     - sample_period, 0.191 ns
+   * - approach
+     - from the start of the ramp to the coarse stop, weighted by how near
+       vx is to its sampled level (stage 1 of the detector, input less
+       output)
+     - approach_period, 1.236 ns
+   * - fine
+     - from det's rise to a few ns after the fine stop
+     - step_period, 0.191 ns
+   * - strobes, stage-2 sample (``convert`` only)
+     - about 2 ns after each strobe edge, and 0.5 to 4 ns into each frame
+     - strobe_period, 1.236 ns; sample_period
+
+No period is a whole fraction of the 1 ns step, because a sine sampled once
+a period looks constant to the truncation check. The approach window
+exists because the check cannot reject the step in which a latch jumps, as
+its tolerance grows with that step's own current: one 1 ns step once spanned
+det's rise, the coarse stop and the arming of the fine latch, so the fine
+latch set at the coarse stop. The benches run with reltol 3e-4, at which a
+held vout no longer drifts. ``make step-check`` runs residue and convert at
+tt again with every period halved and records the change of every level and
+code in the design notes.

@@ -183,6 +183,19 @@ mirrored onto bench capacitors as well, and ``convert`` forces a small step
 after each strobe edge, but the step check of note 5.2 still changes two
 codes.
 
+4.10 Detector trip spread over mismatch
+--------------------------------------
+
+With stage 2 of the detector coupled directly to stage 1, only stage 1 was
+auto-zeroed. Its minimum-size devices mismatch by tens of mV, so the trip
+spread about 11 mV at vx over mismatch at tt, and one sample in six left
+stage 2 railed at the end of the auto-zero (``zcd``, 8 samples, schematic).
+In ``gain`` the held vout of one level spread from 0.13 to 0.53 V over the
+30 samples. Stage 2 now has a coupling capacitor and an auto-zero loop of
+its own, and the decision stage stores stage 2's output level on C_O at
+the end of the auto-zero as its trip. Over the same 8 samples the rising
+trip spreads by 0.25 mV.
+
 5. Simulation
 =============
 
@@ -198,9 +211,10 @@ reset until det crossed the gate threshold. The raised charge floor of the
 truncation check (chgtol = 1e-13) lets a node of a few fF jump within a
 step. A forcing window opened by det's rise came too late once the detector
 had a fast output edge. The benches now copy det, both stop latches and the
-two comparator latches through B sources onto 1 pF bench capacitors, so any
-jump of these nodes is a large charge step that the truncation check
-rejects (``benches/core.inc``). On ``gain`` at tt this run and one with the
+two comparator latches through B sources onto 1 pF bench capacitors, so
+that a jump of these nodes is a large charge step for the truncation check
+(``benches/core.inc``). Note 5.3 shows that this does not reject the step
+in which a jump begins. On ``gain`` at tt this run and one with the
 default chgtol agree within 0.22 mV at both levels (0.3877 and 1.1879 V
 against 0.3875 and 1.1877 V), with 2545 against 2931 time points.
 
@@ -237,10 +251,37 @@ Largest change 502.440 mV against 0.3 mV, codes changed in frames 2, 4, so the s
 
 .. step-check end
 
-The check is not met. Halving both forcing periods moved single residue
-levels by up to 1.8 mV and changed the stage-1 decision of ``convert``
-frame 5 (corrected by the overlap, but with a different vout) and the codes
-of frames 2 and 4. The forced step through the fine phase is therefore not
-yet fine enough, or an event outside the window, such as a sampling edge,
-still sets part of the figure. The cause was not found in this work, so the
-residue figures carry a numerical error of about 2 mV at tt.
+5.3 A forcing sine aliased with the step
+----------------------------------------
+
+Five of the 30 mismatch samples of ``gain`` read 7.81 to 8.17 while the
+others read 7.97 to 8.02. In sample 20 one 1 ns step carried det from 0 to
+0.86 V, set the coarse stop latch and let the fine latch set as well, so
+the fine phase never ran and the level kept the coarse overshoot. Two
+faults of the bench met there. The truncation check accepts the step in
+which a latch jumps, because its tolerance grows with that step's own
+current, so the mirror capacitors of note 5.1 shorten only the steps after
+it. And the forcing sine of 1 ns period was sampled exactly once a period by
+the 1 ns steps, so it looked constant and forced nothing. The forcing
+periods are now off whole fractions of 1 ns, and an approach window, weighted
+by stage 1's input less its output, shortens the step a few ns before det
+rises. Sample 20 then reads 8.006.
+
+5.4 A held vout drifted at the default tolerance
+------------------------------------------------
+
+With the new windows, halving every forcing period still moved the two
+levels of ``gain`` (sample 1 at tt) by 1.0 and 0.5 mV. At reltol 1e-3 vout
+rose by 0.4 mV over the 150 ns after the fine stop, with every switch on it
+open, and the preset level differed by 1.4 mV from a run at 1e-4. At
+reltol 1e-4 the two halvings agreed within 0.1 mV and vout stayed flat, at
+twice the CPU time. At 3e-4 halving moved the levels by 0.12 and 0.18 mV
+and cost 1.6 times as much as 1e-3, so the converter benches run at 3e-4.
+
+5.5 Runs outside the sign-off command
+-------------------------------------
+
+Decks run by hand gave other mismatch samples than the same decks under
+``signoff sim``: the command runs ngspice with ``ngbehavior=hsa`` and
+``ng_nomodcheck`` from its own ``.spiceinit``, which changes how the kit's
+model cards are read. Hand-run decks must use the same settings.

@@ -412,3 +412,59 @@ simulation. Five faults were reported.
        (``timing`` decks rerun with vdd changed), outside 8 to 12 ns.
        Precharging to a filtered copy of VREFH is the fix to try.
      - Listed in ``signoff/pending`` as a crossing that fails.
+
+6. Review of revision 6
+=======================
+
+Revision 6 of the architecture (every detector stage auto-zeroed, the
+forced time step of the converter benches) was reviewed by one reviewer who
+had only the specification and the revision and worked cases by hand,
+without simulation. Four faults were reported.
+
+.. list-table:: Findings on revision 6
+   :header-rows: 1
+   :widths: 5 32 10 27 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix taken
+     - Test or run
+   * - Y1
+     - The auto-zero opens about Dn after the stage-1 top plate, while the
+       bottom plates still track VIN, so the residue is that of
+       VIN(t_az) and k1 that of VIN(t_top). A full-scale 1 MHz input
+       slews 3.14 mV/ns, which gives 4.7 mV at Dn = 1.5 ns, out of the
+       6.25 mV left in the overlap after the comparator's 15 mV and the
+       amplifier's 10 mV.
+     - held, moderate, open
+     - None yet. Opening the auto-zero first would leave the top plate's
+       injection on vx uncancelled, which is why the order was chosen. DC
+       inputs, as in every bench of the specification, are not affected.
+     - Listed in ``signoff/pending``; the model's sine must carry the
+       skew.
+   * - Y2
+     - A weight on the forcing amplitude changes the step only where the
+       forcing charge nears the tolerance floors, so the approach window
+       may force short steps over much of a long run-up, and the plan gave
+       no CPU time for the forced steps.
+     - partly held, moderate
+     - With chgtol = 1e-13 C the floor sets the tolerance at 1 pF and 1 V,
+       so the weight lengthens the step as its cube root. The CPU time of
+       every run is printed by ``make test`` and recorded in the README.
+     - ``make test``; ``ci_budget`` in ``signoff/pending``.
+   * - Y3
+     - The kT/C noise of the stage-2 coupling capacitor (62.5 fF), C_AZ
+       and C_O adds about 124 uV rms at vx, about twice the array's 72 uV,
+       and lowers the SNDR by about 1 dB.
+     - held, low, open
+     - None in the circuit. The model must carry the detector's noise as
+       an estimate from .noise.
+     - Model's SNDR (not built; listed in ``signoff/pending``).
+   * - Y4
+     - The approach window reads the detector's internal nets in1 and
+       out1, which keep their names in an extracted netlist only if they
+       are labelled.
+     - held, low, open
+     - Both nets are to be labelled when the detector is drawn.
+     - ``zcd_layout`` in ``signoff/pending``.

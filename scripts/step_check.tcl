@@ -9,20 +9,43 @@ namespace eval step_check {
     variable vout_limit_mv 0.3
     variable begin ".. step-check begin"
     variable end   ".. step-check end"
+    variable names {approach_period step_period sample_period strobe_period}
 }
 
-# Deck text with both forcing periods halved. The last .param of a name
+# Forcing periods in ns, from the .param lines of the given texts
+proc step_check::periods {texts} {
+    variable names
+    set found [dict create]
+    foreach text $texts {
+        foreach {line name value} [regexp -all -inline -line \
+                {^\.param\s+(\w+_period)\s*=\s*([0-9.]+)n\s*$} $text] {
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no forcing period $name"
+        }
+    }
+    return $found
+}
+
+# Deck text with every forcing period halved. The last .param of a name
 # wins, so the new values go just before the control section.
-proc step_check::halve {text} {
-    if {[string first {.include $ROOT/benches/frame.inc} $text] < 0} {
-        error "deck does not include frame.inc"
+proc step_check::halve {text periods} {
+    if {[string first {.include $ROOT/benches/frame.inc} $text] < 0
+            && [string first {.include $ROOT/benches/amp.inc} $text] < 0} {
+        error "deck includes neither frame.inc nor amp.inc"
     }
     set at [string first "\n.control\n" $text]
     if {$at < 0} {
         error "deck has no control section"
     }
-    set halved ".param step_period = 0.5n\n.param strobe_period = 2n"
-    return "[string range $text 0 $at]$halved[string range $text $at end]"
+    set halved {}
+    dict for {name value} $periods {
+        lappend halved [format ".param %s = %gn" $name [expr {$value / 2.0}]]
+    }
+    return "[string range $text 0 $at][join $halved \n][string range $text $at end]"
 }
 
 # Records {frame value} of one keyword as a dict frame -> value
@@ -89,14 +112,21 @@ proc step_check::main {} {
     cd $root
     file mkdir build/step_check
 
-    foreach bench {residue convert} {
-        set handle [open benches/$bench.sp]
-        set text [halve [read $handle]]
-        close $handle
-        set handle [open build/step_check/$bench.sp w]
-        puts -nonewline $handle $text
+    set sources [dict create]
+    foreach file {benches/core.inc benches/residue.sp benches/convert.sp} {
+        set handle [open $file]
+        dict set sources $file [read $handle]
         close $handle
     }
+    set periods [periods [dict values $sources]]
+    foreach bench {residue convert} {
+        set handle [open build/step_check/$bench.sp w]
+        puts -nonewline $handle [halve [dict get $sources benches/$bench.sp] $periods]
+        close $handle
+    }
+    set handle [open build/step_check/periods w]
+    puts $handle $periods
+    close $handle
 
     # Four runs at once, each on its own core
     set channels {}
@@ -122,7 +152,9 @@ proc step_check::report {} {
         dict set logs $bench halved build/signoff/step_check.sim.$bench/spec/$bench/tt/run.log
     }
 
-    # Residue levels and convert frames: vout 5 ns before stage 2 samples
+    # Residue levels and convert frames: vout 5 ns before stage 2 samples.
+    # The limit holds the residue levels; a convert frame's vout moves by
+    # half the span when stage 1 decides the other way near a level.
     set rows {}
     set worst 0.0
     foreach {bench keyword fields} {residue sample 3 convert vout 2} {
@@ -130,18 +162,31 @@ proc step_check::report {} {
         set halved [by_frame [dict get $logs $bench halved] $keyword $fields]
         lassign [compare_vout $bench $full $halved] found change
         lappend rows {*}$found
-        set worst [expr {max($worst, $change)}]
+        if {$bench eq "residue"} {
+            set worst $change
+        }
     }
     set changed [changed_codes \
         [by_frame [dict get $logs convert full] sample 3] \
         [by_frame [dict get $logs convert halved] sample 3]]
+    if {![file exists build/step_check/periods]} {
+        error "no build/step_check/periods from the runs"
+    }
+    set handle [open build/step_check/periods]
+    set periods [string trim [read $handle]]
+    close $handle
+    set described {}
+    dict for {name value} $periods {
+        lappend described "$name $value ns"
+    }
 
     # Section of the design notes
     set lines {}
     lappend lines "Written by \`\`make step-check\`\` (scripts/step_check.tcl) on\
         [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from \`\`residue\`\`\
-        and \`\`convert\`\` at tt on the schematic, with step_period 1 ns and 0.5 ns\
-        and strobe_period 4 ns and 2 ns."
+        and \`\`convert\`\` at tt on the schematic, with the forcing periods\
+        [join $described {, }] and with each of them halved. The limit of 0.3 mV\
+        holds the residue levels, and no convert code may change."
     lappend lines ""
     lappend lines "======== ===== ============ ============ ============"
     lappend lines "Bench    Frame vout (V)     halved (V)   change (mV)"
@@ -153,7 +198,7 @@ proc step_check::report {} {
     lappend lines "======== ===== ============ ============ ============"
     lappend lines ""
     set verdict [expr {$worst <= $vout_limit_mv && [llength $changed] == 0 ? "met" : "not met"}]
-    lappend lines [format "Largest change %.3f mV against %.1f mV, codes changed in %s, so the\
+    lappend lines [format "Largest change of a residue level %.3f mV against %.1f mV, codes changed in %s, so the\
         step is %s." $worst $vout_limit_mv \
         [expr {[llength $changed] ? "frames [join $changed {, }]" : "no frame"}] \
         [expr {$verdict eq "met" ? "held small enough" : "not held small enough"}]]

@@ -13,20 +13,40 @@ proc log_file {lines} {
 }
 set log_count 0
 
+# Forcing periods
+test periods-read {every forcing period is read from the texts} -body {
+    set texts [list ".param approach_period = 1.236n\n.param step_period = 0.191n" \
+                    ".param sample_period = 0.191n\n.param strobe_period = 1.236n\n"]
+    step_check::periods $texts
+} -result {approach_period 1.236 step_period 0.191 sample_period 0.191 strobe_period 1.236}
+
+test periods-missing {a missing forcing period fails} -body {
+    step_check::periods [list ".param approach_period = 1.236n\n.param step_period = 0.191n"]
+} -returnCodes error -result {no forcing period sample_period}
+
 # Deck halving
+set periods {approach_period 1.236 step_period 0.191 sample_period 0.2 strobe_period 4}
+
 test halve-before-control {halved periods come after the deck's own and before .control} -body {
     set deck "title\n.include \$ROOT/benches/frame.inc\n.param strobe_period = 4n\n.control\ntran 1n 1u\n.endc"
-    set text [step_check::halve $deck]
+    set text [step_check::halve $deck $periods]
     list [expr {[string first "strobe_period = 2n" $text] > [string first "strobe_period = 4n" $text]}] \
-         [expr {[string first "step_period = 0.5n" $text] < [string first ".control" $text]}]
-} -result {1 1}
+         [expr {[string first "step_period = 0.0955n" $text] < [string first ".control" $text]}] \
+         [expr {[string first "sample_period = 0.1n" $text] > 0}] \
+         [expr {[string first "approach_period = 0.618n" $text] > 0}]
+} -result {1 1 1 1}
 
-test halve-no-frame {a deck without frame.inc fails} -body {
-    step_check::halve "title\n.control\n.endc"
-} -returnCodes error -result {deck does not include frame.inc}
+test halve-no-frame {a deck without the core's forcing fails} -body {
+    step_check::halve "title\n.control\n.endc" $periods
+} -returnCodes error -result {deck includes neither frame.inc nor amp.inc}
+
+test halve-amp {a deck on bench controls is halved too} -body {
+    set text [step_check::halve "title\n.include \$ROOT/benches/amp.inc\n.control\n.endc" $periods]
+    expr {[string first "step_period = 0.0955n" $text] > 0}
+} -result 1
 
 test halve-no-control {a deck without a control section fails} -body {
-    step_check::halve "title\n.include \$ROOT/benches/frame.inc\n"
+    step_check::halve "title\n.include \$ROOT/benches/frame.inc\n" $periods
 } -returnCodes error -result {deck has no control section}
 
 # Comparison
