@@ -68,9 +68,24 @@ xbpa     pa     pa   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.1
 xcpa     pa     VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Stage 1: 6 sources, 10 input units, 2 diode units
-xp1      out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn1      out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1      out1   out1 VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1_0    out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1_1    out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1_2    out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1_3    out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1_4    out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1_5    out1   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_0    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_1    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_2    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_3    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_4    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_5    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_6    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_7    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_8    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1_9    out1   g1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1_0    out1   out1 VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1_1    out1   out1 VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * C_AZ2 (bottom plate on out1), S2 and its dummy. Regular devices: S2 sees
 * 0.7 V across it while outn is low through a long run-up.
@@ -79,9 +94,19 @@ xaz2     in2    az   outn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 xazd2    in2    azb  in2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Stage 2: 7 sources, 5 input units, 1 diode unit
-xp2      outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=7  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn2      outn   g2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2      outn   outn VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2_0    outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2_1    outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2_2    outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2_3    outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2_4    outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2_5    outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2_6    outn   pa   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2_0    outn   g2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2_1    outn   g2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2_2    outn   g2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2_3    outn   g2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2_4    outn   g2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2      outn   outn VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Estimated wiring; out1 also carries C_AZ2's bottom plate
 cwin1    in1    VSS  2f
@@ -109,9 +134,12 @@ xsa      ga     az   xa   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0
 xsad     ga     azb  ga   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Decision stage A: 2 sources, 2 cascode units, 2 input units
-xpA      xa     pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcA      xa     vcas ya   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnA      ya     gai  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpA_0    xa     pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpA_1    xa     pb   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcA_0    xa     vcas ya   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcA_1    xa     vcas ya   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnA_0    ya     gai  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnA_1    ya     gai  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Clamp of xa near 2 V*
 xk1      xa     xa   xk   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
