@@ -83,12 +83,73 @@ xcmp   vax 0 vbp cp cn stb1 out comparator
 clout  out 0 5f
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
+* ---------------------------------------------------------------------------
+* Time step
+* ---------------------------------------------------------------------------
+* A plain 0.5 ns step moves the strobe delays by 0.3 ns, so sines on 1 pF
+* bench capacitors hold the step near 20 ps in the edges windows (ordering
+* edges, bias kicks), 10 ps on the peaks of the bias kicks, 40 ps in the
+* strobes windows (requests, strobe edges, decisions) and 0.4 ns while the
+* delays run. A sine and a cosine on an offset keep the truncation check from
+* rejecting steps. The periods are odd so that no grid samples a sine once a
+* period, and stay bracketed because a B source pastes a brace expression in
+* as text. dts scales every forced step.
+.param dts = 1
+.csparam dts = {dts}
+vedges   edges    0 pwl(0 0
++                 21.2n 0 21.3n 1 26.3n 1 26.4n 0
++                 121.4n 0 121.5n 1 127.7n 1 127.8n 0
++                 146.4n 0 146.5n 1 147.5n 1 147.6n 0
++                 171.4n 0 171.5n 1 172.5n 1 172.6n 0
++                 221.3n 0 221.4n 1 224.6n 1 224.7n 0
++                 246.4n 0 246.5n 1 249.5n 1 249.6n 0)
+vstrobes strobes  0 pwl(0 0
++                 33.1n 0 33.2n 1 35.5n 1 35.6n 0
++                 37.1n 0 37.2n 1 39.7n 1 39.8n 0
++                 46.2n 0 46.3n 1 47.5n 1 47.6n 0
++                 55.7n 0 55.8n 1 57.4n 1 57.5n 0
++                 59.7n 0 59.8n 1 61.5n 1 61.6n 0
++                 71.2n 0 71.3n 1 72.5n 1 72.6n 0
++                 80.5n 0 80.6n 1 82.1n 1 82.2n 0
++                 84.5n 0 84.6n 1 86.2n 1 86.3n 0
++                 96.2n 0 96.3n 1 97.5n 1 97.6n 0
++                 105.6n 0 105.7n 1 107.3n 1 107.4n 0
++                 109.6n 0 109.7n 1 111.5n 1 111.6n 0
++                 130.3n 0 130.4n 1 131.8n 1 131.9n 0
++                 134.2n 0 134.3n 1 141.2n 1 141.3n 0
++                 155.5n 0 155.6n 1 158.9n 1 159n 0
++                 159.4n 0 159.5n 1 161.3n 1 161.4n 0
++                 180.4n 0 180.5n 1 183.5n 1 183.6n 0
++                 184.3n 0 184.4n 1 186n 1 186.1n 0
++                 196.2n 0 196.3n 1 197.5n 1 197.6n 0
++                 205.7n 0 205.8n 1 209.2n 1 209.3n 0
++                 209.8n 0 209.9n 1 211.6n 1 211.7n 0
++                 230.6n 0 230.7n 1 232.2n 1 232.3n 0
++                 234.6n 0 234.7n 1 236.4n 1 236.5n 0)
+vpeaks   peaks    0 pwl(0 0
++                 21.8n 0 21.9n 1 22.4n 1 22.5n 0
++                 24.3n 0 24.4n 1 25.3n 1 25.4n 0
++                 146.6n 0 146.7n 1 147.2n 1 147.3n 0
++                 171.5n 0 171.6n 1 172n 1 172.1n 0)
+vdelays  delays   0 pwl(0 0 19n 0 19.1n 1 252n 1 252.1n 0)
+bsin     sine     0 v = v(edges) * (3 + sin(6.2832 * time / ({0.1033n*dts})))
++                   + v(strobes) * (3 + sin(6.2832 * time / ({0.2137n*dts})))
++                   + v(peaks) * (3 + sin(6.2832 * time / ({0.0517n*dts})))
+csin     sine     0 1p
+bcos     cosine   0 v = v(edges) * (3 + cos(6.2832 * time / ({0.1033n*dts})))
++                   + v(strobes) * (3 + cos(6.2832 * time / ({0.2137n*dts})))
++                   + v(peaks) * (3 + cos(6.2832 * time / ({0.0517n*dts})))
+ccos     cosine   0 1p
+bslow    slow     0 v = v(delays) * sin(6.2832 * time / ({3.017n*dts}))
+cslow    slow     0 1p
+
 .control
 set num_threads=1
 save v(s1_top_o) v(az_o) v(s1_trk_o) v(s1_en_o) v(stb1) v(s2_top_o) v(s2_trk_o)
 + v(s2_en_o) v(stb2) v(amp_hold_o) v(amp_pre_o) v(amp_run_o) v(cmp1_en) v(cmp2_en) v(out) v(vdd) i(vdd)
 + v(vbn) v(vbp)
-tran 20p 560n
+let tmax = 2n*dts
+tran 0.1n 520n 0 $&tmax
 let half = 0.5*v(vdd)[0]
 
 * ---------------------------------------------------------------------------
