@@ -248,8 +248,17 @@ figures are listed below.
    * - comparator, zcd, timing, resamp, sar1_dac, sar2_dac, refs
      - Each block on its in-circuit neighbours or their stand-ins
      - the block's own rows
+   * - power_up
+     - VDD from 0 in 10 us behind its 1 ohm, references and VIN ramping
+       with it, the logic's outputs on the ramping supply through kit
+       buffers, reset held until 2 us after VDD is up, then six conversions
+       from the first frame (``runs/crossings.toml``, outside CI)
+     - bias values at the end of the ramp, code_error_lsb, bias_drift_mv
 
 Every error figure with only a maximum is a worst absolute value.
+``make crossings`` runs every block bench once at the four crossings of the
+specification's ranges that the sign-off corners leave out, and the
+power-up bench, and writes ``doc/crossings.rst``.
 
 The converter benches hold the time step small only where an event sets a
 figure. With a fixed 1 ns step the fine stop falls anywhere inside a step,

@@ -91,6 +91,19 @@ outside `signoff/`, so CI does not run it):
 
     make step-check
 
+Run every block bench once at the four crossings of the specification's
+ranges (ss at -40 C and 1.89 V, ff at 105 C and 1.71 V, ss with low and ff
+with high resistors and capacitors), and the power-up bench at tt, and write
+the results into [doc/crossings.rst](doc/crossings.rst) (about 2 hours of
+simulation on two cores; the configuration is `runs/crossings.toml`, outside
+`signoff/`, so CI does not run it; each run is made only when its results
+are missing from `build/crossings/`):
+
+    make crossings
+
+The converter on three fixed mismatch seeds at tt belongs to the same
+configuration and is made by `make crossings-mismatch`.
+
 `make test` runs `signoff run` on every configuration in `signoff/`, the
 tests of the measurement code and the logic's frame test in Icarus, prints
 `signoff/pending`, and ends with a line `N passed, N failed`. It also prints
