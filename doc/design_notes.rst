@@ -285,3 +285,19 @@ Decks run by hand gave other mismatch samples than the same decks under
 ``signoff sim``: the command runs ngspice with ``ngbehavior=hsa`` and
 ``ng_nomodcheck`` from its own ``.spiceinit``, which changes how the kit's
 model cards are read. Hand-run decks must use the same settings.
+
+5.6 Step of the timing bench
+----------------------------
+
+The timing bench ran with a fixed 20 ps largest step over 560 ns, about 5
+CPU-minutes a corner. With a plain 0.5 ns largest step the strobe delays
+moved by 0.3 ns. A 1 ns step during the delay ramps moved strobe edges by
+up to 50 ps, and a window around the h4 chain that closed too early at
+ss_cold left a comparator decision unresolved. The bench now forces about
+20 ps around the ordering edges, 40 ps around each strobe and decision and
+0.4 ns through the delay ramps, about 1 CPU-minute a corner, and halving
+every forced step moves each event by at most 25 ps. Two slips were met on
+the way: a B source pastes a brace expression in as text, so
+``time/{period*dts}`` became ``time/period*dts`` and the first halving runs
+doubled the period instead, and a period that divides the tran step forces
+nothing (note 5.3). Every period is now bracketed and off the grid.
