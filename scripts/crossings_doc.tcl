@@ -147,6 +147,27 @@ proc crossings::minutes {folder} {
     return [expr {([file mtime $log] - [file mtime $deck]) / 60.0}]
 }
 
+# Minutes of runs made one after another (-j 1). signoff writes each deck
+# while the run before it is still going, so a run starts at the later of
+# its deck and the end of the run before it, not at its deck. Returns a dict
+# folder -> minutes; a folder without a log is left out.
+proc crossings::sequential_minutes {folders} {
+    set ends {}
+    foreach folder $folders {
+        if {[file exists $folder/run.sp] && [file exists $folder/run.log]} {
+            lappend ends [list $folder [file mtime $folder/run.sp] [file mtime $folder/run.log]]
+        }
+    }
+    set result [dict create]
+    set previous 0
+    foreach run [lsort -integer -index 2 $ends] {
+        lassign $run folder deck end
+        dict set result $folder [expr {($end - max($deck, $previous)) / 60.0}]
+        set previous $end
+    }
+    return $result
+}
+
 # Figures a bench printed at one corner, from signoff's summary line
 # "BENCH CORNER: a=1, b=2", or {} when there is none
 proc crossings::printed {log bench corner} {
@@ -333,16 +354,25 @@ proc crossings::block_section {rows} {
 
     # Runs
     append text [heading "3.2 Runs" -] \n
-    append text "Table 3.2 lists each run of the command above with its minutes, from the time\
-        its deck was written to the time its log was last written, on a shared 8-core\
-        machine with one run at a time (\`\`-j 1\`\`).\n\n"
+    append text "Table 3.2 lists each run of the command above with its minutes on a shared\
+        8-core machine. The runs were made one at a time (\`\`-j 1\`\`), and signoff\
+        writes each deck while the run before it is still going, so a run is timed from\
+        the later of its deck and the end of the run before it to the last write of its\
+        log.\n\n"
+    set folders {}
+    foreach bench $blocks {
+        foreach corner $corners {
+            lappend folders $out/blocks/spec/$bench/$corner
+        }
+    }
+    set timed [sequential_minutes $folders]
     set run_rows {}
     set total 0.0
     foreach bench $blocks {
         set cells [list "``$bench``"]
         foreach corner $corners {
             set folder $out/blocks/spec/$bench/$corner
-            set minutes [minutes $folder]
+            set minutes [expr {[dict exists $timed $folder] ? [dict get $timed $folder] : -1}]
             set figures [printed $log $bench $corner]
             if {$minutes < 0} {
                 lappend cells "not run"
@@ -595,6 +625,15 @@ proc crossings::mismatch_section {} {
     variable out
     set text [heading "5. Converter on three mismatch seeds" =]\n
     set values [read_values $out/mismatch/spec/values.csv]
+    if {[file exists $out/mismatch.cmd] && ![dict exists $values codes_mismatch]} {
+        append text "The run was started on [first_line $out/mismatch.date] with:\n\n::\n\n"
+        append text "    [first_line $out/mismatch.cmd]\n\n"
+        append text "but gave no figure for \`\`codes_mismatch\`\`. signoff printed:\n\n::\n\n"
+        foreach line [messages $out/mismatch.log] {
+            append text "    $line\n"
+        }
+        return "$text\n"
+    }
     if {![dict size $values]} {
         append text "The configuration holds the run: bench \`\`convert_mm\`\` (the deck of\
             \`\`convert\`\`) with the row \`\`codes_mismatch\`\` (at most 1 LSB at tt on each of\
@@ -673,7 +712,8 @@ proc crossings::main {} {
         foreach deck $mismatch {
             set sum [expr {$sum + max(0, [minutes [file dirname $deck]])}]
         }
-        lappend time_rows [list "convert on three mismatch seeds" [format %.1f $sum] "[llength $mismatch] runs, two at a time"]
+        lappend time_rows [list "convert on three mismatch seeds" [format %.1f $sum] \
+            "[llength $mismatch] runs, two at a time, each from its deck to its log (high where a deck waited)"]
     } else {
         lappend time_rows [list "convert on three mismatch seeds" "not run" "waits for the time-step change of benches/core.inc"]
     }

@@ -62,4 +62,20 @@ test number-format {numbers keep five figures, tiny ones go to exponent form} -b
     list [crossings::number 12.0712] [crossings::number 2.6945e-11] [crossings::number word]
 } -result {12.071 2.69e-11 word}
 
+test sequential-minutes {a run starts at the later of its deck and the end of the run before} -body {
+    set base [file join [temporaryDirectory] seq]
+    file delete -force $base
+    foreach {name deck end} {a 1000 1300 b 1000 1600 c 1300 1660} {
+        file mkdir $base/$name
+        close [open $base/$name/run.sp w]
+        close [open $base/$name/run.log w]
+        file mtime $base/$name/run.sp $deck
+        file mtime $base/$name/run.log $end
+    }
+    set timed [crossings::sequential_minutes [list $base/a $base/b $base/c $base/none]]
+    list [dict get $timed $base/a] [dict get $timed $base/b] [dict get $timed $base/c] [dict exists $timed $base/none]
+} -cleanup {
+    file delete -force $base
+} -result {5.0 5.0 1.0 0}
+
 cleanupTests

@@ -66,6 +66,19 @@ signed off. The project's own rows (switches, references, ramp, timing,
 detector, comparator kick) are in `signoff/beazc.toml`; those not met are
 listed in `signoff/pending` too.
 
+Outside CI, `make crossings` ran every block bench once at the four crossings
+that the sign-off corners leave out, and the power-up bench at tt and ss_cold
+([doc/crossings.rst](doc/crossings.rst), schematic, 2026-12-21). Every block
+row holds at every crossing except four of the timing cell: its strobe delay
+reaches 12.07 ns at ss with 1.89 V and -40 C and falls to 7.76 ns at ff with
+1.71 V and 105 C, against 8 to 12 ns, and the first stage-1 strobe ends 1.43
+and 2.60 ns before the next clock edge at ss with 1.89 V and at ff with high
+resistors and capacitors, against 3 ns. After the power-up the first six
+conversions are within 0.5 LSB after one common offset at tt and ss_cold, and
+every bias node is within 1 mV of its final value 0.26 us after VDD is up,
+1.7 us before the reset is released. The converter on three fixed mismatch
+seeds belongs to the same configuration and is not run yet.
+
 ## Set-up
 
 The project needs the sign-off command `signoff`, which is installed on the
@@ -94,12 +107,13 @@ outside `signoff/`, so CI does not run it):
 Run every block bench once at the four crossings of the specification's
 ranges (ss at -40 C and 1.89 V, ff at 105 C and 1.71 V, ss with low and ff
 with high resistors and capacitors), and the power-up bench at tt, and write
-the results into [doc/crossings.rst](doc/crossings.rst) (about 2 hours of
-simulation on two cores; the configuration is `runs/crossings.toml`, outside
-`signoff/`, so CI does not run it; each run is made only when its results
-are missing from `build/crossings/`):
+the results into [doc/crossings.rst](doc/crossings.rst) (2.3 hours of
+simulation, about 1.3 hours of wall time on two cores; the configuration is
+`runs/crossings.toml`, outside `signoff/`, so CI does not run it; each run
+is made only when its results are missing from `build/crossings/`, and
+every run takes one core):
 
-    make crossings
+    make -j 2 crossings
 
 The converter on three fixed mismatch seeds at tt belongs to the same
 configuration and is made by `make crossings-mismatch`.
