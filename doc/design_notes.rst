@@ -223,33 +223,44 @@ against 0.3875 and 1.1877 V), with 2545 against 2931 time points.
 
 .. step-check begin
 
-Written by ``make step-check`` (scripts/step_check.tcl) on 2026-12-21 from ``residue`` and ``convert`` at tt on the schematic, with step_period 1 ns and 0.5 ns and strobe_period 4 ns and 2 ns.
+Written by ``make step-check`` (scripts/step_check.tcl) on 2026-12-21 from ``residue`` and ``convert`` at tt on the schematic, with the forcing periods approach_period 1.236 ns, step_period 0.191 ns, sample_period 0.191 ns, strobe_period 1.236 ns and with each of them halved. The limit of 0.3 mV holds the residue levels, and no convert code may change.
 
 ======== ===== ============ ============ ============
 Bench    Frame vout (V)     halved (V)   change (mV)
 ======== ===== ============ ============ ============
-residue  2     0.285461     0.285581     +0.120
-residue  3     1.288880     1.289850     +0.970
-residue  4     0.296480     0.295530     -0.950
-residue  5     1.188440     1.188250     -0.190
-residue  6     0.314664     0.316280     +1.616
-residue  7     1.088430     1.088440     +0.010
-residue  8     0.485731     0.485834     +0.103
-residue  9     0.990007     0.988436     -1.571
-residue  10    0.588637     0.586862     -1.775
-residue  11    0.887787     0.888335     +0.548
-residue  12    0.789377     0.788292     -1.085
-convert  2     0.757509     0.757418     -0.091
-convert  3     0.978906     0.978777     -0.129
-convert  4     0.311526     0.311638     +0.112
-convert  5     1.050550     0.548110     -502.440
-convert  6     1.027340     1.027950     +0.610
-convert  7     0.995349     0.995361     +0.012
+residue  1     0.290189     0.290227     +0.038
+residue  2     1.289840     1.289660     -0.180
+residue  3     0.299582     0.300020     +0.438
+residue  4     1.189720     1.189720     +0.000
+residue  5     0.319929     0.319869     -0.060
+residue  6     1.090000     1.089640     -0.360
+residue  7     0.488781     0.488955     +0.174
+residue  8     0.989996     0.989657     -0.339
+residue  9     0.589793     0.589538     -0.255
+residue  10    0.889893     0.889777     -0.116
+residue  11    0.789809     0.789776     -0.033
+convert  2     0.759255     0.759279     +0.024
+convert  3     0.979943     0.979927     -0.016
+convert  4     0.312193     0.312235     +0.042
+convert  5     0.550721     0.550713     -0.008
+convert  6     1.028180     1.028140     -0.040
+convert  7     0.996723     0.996677     -0.046
 ======== ===== ============ ============ ============
 
-Largest change 502.440 mV against 0.3 mV, codes changed in frames 2, 4, so the step is not held small enough.
+Largest change of a residue level 0.438 mV against 0.3 mV, codes changed in no frame, so the step is not held small enough.
 
 .. step-check end
+
+The check is not met for the residue levels: three of eleven move by 0.34
+to 0.44 mV, against 0.3 mV, while no convert code changes and every
+convert vout moves by 0.05 mV at most. The residue figures therefore carry
+a numerical error of about 0.4 mV at tt. The full-step residue run was made
+again (``signoff sim signoff/beazc.toml residue --corner tt --out
+build/res_tt``, its log copied where the report reads it) after a later
+run had emptied the folder. It ran on the detector netlist with every
+parallel unit its own instance, which at the nominal sample differs from
+the first run by 0.024 mV at most. Earlier attempts are in notes 5.3 and
+5.4.
 
 5.3 A forcing sine aliased with the step
 ----------------------------------------
