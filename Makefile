@@ -66,9 +66,8 @@ $(CROSS)/power_up/%/spec/values.csv: $(COSIM)
 	-$(CROSS_SIM) power_up --corner $* -j 1 --out $(CROSS)/power_up/$* > $(CROSS)/power_up/$*.log 2>&1
 	test -f $@
 
-# The converter on three fixed mismatch seeds at tt, two runs at once; not
-# part of 'crossings' until the time-step control of benches/core.inc has
-# landed on the main line
+# The converter on three fixed mismatch seeds at tt, two runs at once; kept
+# out of 'crossings' because its three runs take about an hour
 crossings-mismatch: $(COSIM)
 	mkdir -p $(CROSS)
 	echo '$(CROSS_SIM) convert_mm --corner tt -j 2 --out $(CROSS)/mismatch' > $(CROSS)/mismatch.cmd

@@ -825,9 +825,8 @@ gates nothing.
 
 The configuration holds the run: bench ``convert_mm`` (the deck of
 ``convert``) with the row ``codes_mismatch`` (at most 1 LSB at tt on each of
-three fixed mismatch samples, seeds 1 to 3). It is not made yet: it waits for
-the change of the time-step control in ``benches/core.inc`` on the main line.
-It is made with ``make crossings-mismatch``, which runs::
+three fixed mismatch samples, seeds 1 to 3). It is not made yet. It is made
+with ``make crossings-mismatch``, which runs::
 
     nice -n 10 signoff sim runs/crossings.toml convert_mm --corner tt -j 2 --out build/crossings/mismatch
 

@@ -637,8 +637,7 @@ proc crossings::mismatch_section {} {
     if {![dict size $values]} {
         append text "The configuration holds the run: bench \`\`convert_mm\`\` (the deck of\
             \`\`convert\`\`) with the row \`\`codes_mismatch\`\` (at most 1 LSB at tt on each of\
-            three fixed mismatch samples, seeds 1 to 3). It is not made yet: it waits for the\
-            change of the time-step control in \`\`benches/core.inc\`\` on the main line. It is\
+            three fixed mismatch samples, seeds 1 to 3). It is not made yet. It is\
             made with \`\`make crossings-mismatch\`\`, which runs::\n\n"
         append text "    nice -n 10 signoff sim runs/crossings.toml convert_mm --corner tt -j 2 --out build/crossings/mismatch\n\n"
         append text "This section then gives its figures.\n\n"
