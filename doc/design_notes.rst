@@ -196,6 +196,23 @@ its own, and the decision stage stores stage 2's output level on C_O at
 the end of the auto-zero as its trip. Over the same 8 samples the rising
 trip spreads by 0.25 mV.
 
+4.11 Lowest levels at ff_hot
+----------------------------
+
+With every detector stage auto-zeroed and the finer time step, the residue
+meets its rows at tt and ss_hot (linearity 0.72 and 0.90 mV, overshoot
+spread 1.45 and 1.84 mV), but at ff_hot the three lowest levels (vout 0.30
+to 0.32 V) end 8 to 18 mV above the line of the others, whose fine
+overshoot is about 18 mV (linearity 10.3 mV, ``residue`` at ff_hot,
+schematic). Their overshoot, measured from vx's last fall through its
+level, is 0.4, -1.6 and -9.0 mV. This fits a fine stop made as soon as the
+fine latch is armed: after a short run-up from the 0.25 V preset the coarse
+overshoot at vx is small, and the fast detector lets det fall within the
+1 ns arming delay, so the latch sets at once. The cause is not confirmed
+and the circuit is not changed yet. A coarse phase held on for a minimum
+time after det rises, or a fine latch that waits for det to fall while
+armed, are the fixes to try.
+
 5. Simulation
 =============
 

@@ -260,12 +260,13 @@ checked by hand before it was built.
        latch and the steering switch fall inside one step; single residue
        levels moved by up to 9.7 mV with a change of chgtol alone.
      - serious
-     - The converter benches copy det and every latch output onto 1 pF
-       bench capacitors, so the truncation check resolves their edges, and
-       force a small step through the fine phase and its stop, and after
-       each strobe edge in ``convert`` (design note 5.1).
-     - ``make step-check``: residue and convert at tt with both forcing
-       periods halved, results in design note 5.2.
+     - The converter benches force a small step in windows around the
+       sampling, the approach to the coarse stop, the fine phase and, in
+       ``convert``, each strobe and stage 2's sample, with periods off the
+       1 ns grid, and run at reltol 3e-4 (design notes 5.1, 5.3 and 5.4).
+     - ``make step-check``: residue and convert at tt with every forcing
+       period halved, results in design note 5.2 (residue levels move by
+       up to 0.44 mV, no code changes).
    * - V2
      - With accurate steps the detector's delay grew from 0.79 to 1.77 ns
        with the run-up, and the overshoot from 5.3 to 14.3 mV, a compressive
@@ -288,8 +289,10 @@ checked by hand before it was built.
      - With resolved steps residue took 22.7 minutes at tt, and the two
        30-sample benches about 3.5 and 2.5 minutes a sample.
      - serious
-     - Steps forced only at the events, residue on eleven levels, gain on
-       frames 1 and 2, comparator offset from one transient a sample.
+     - Steps forced only at the events, residue on eleven levels in frames
+       1 to 11 on bench controls, gain on frames 1 and 2, comparator offset
+       from one transient a sample, timing bench with forced steps. The
+       budget is not met (``ci_budget`` in ``signoff/pending``).
      - ``make test`` prints the minutes of every run and their sum; the
        README records them.
    * - V5

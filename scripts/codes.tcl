@@ -40,6 +40,19 @@ proc codes::error_after_offset {codes ideals} {
     return [list $offset [expr {($high - $low) / 2.0}]]
 }
 
+# Samples {frame vin code} against the ideal codes of their inputs.
+# Returns {ideals offset worst}.
+proc codes::sample_errors {samples} {
+    set codes {}
+    set ideals {}
+    foreach sample $samples {
+        lassign $sample frame vin code
+        lappend codes $code
+        lappend ideals [ideal $vin]
+    }
+    return [list $ideals {*}[error_after_offset $codes $ideals]]
+}
+
 # Lines "KEYWORD n1 n2 .." of a bench log, each with exactly count numbers.
 # Returns the lists of numbers in log order.
 proc codes::read_records {path keyword count} {

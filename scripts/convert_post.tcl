@@ -15,14 +15,7 @@ if {[llength $samples] != $expected} {
     exit 1
 }
 
-set codes {}
-set ideals {}
-foreach sample $samples {
-    lassign $sample frame vin code
-    lappend codes $code
-    lappend ideals [codes::ideal $vin]
-}
-lassign [codes::error_after_offset $codes $ideals] offset worst
+lassign [codes::sample_errors $samples] ideals offset worst
 
 # Table
 puts [format "%-6s %-10s %-6s %-6s %-8s" frame vin_V code ideal error]

@@ -519,14 +519,7 @@ proc crossings::power_up_section {rows} {
         if {[catch {codes::read_samples $runlog} samples] || ![llength $samples]} {
             continue
         }
-        set codes {}
-        set ideals {}
-        foreach sample $samples {
-            lassign $sample frame vin code
-            lappend codes $code
-            lappend ideals [codes::ideal $vin]
-        }
-        lassign [codes::error_after_offset $codes $ideals] offset worst
+        lassign [codes::sample_errors $samples] ideals offset worst
         dict set per_corner $corner [list $samples $ideals $offset $worst]
         lappend offsets "[format %+.2f $offset] LSB at $corner (worst error after it [format %.2f $worst] LSB)"
     }

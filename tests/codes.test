@@ -54,6 +54,15 @@ test offset-order {the same worst in either order} -body {
     list [codes::error_after_offset {10 14 11} {10 10 10}] [codes::error_after_offset {11 14 10} {10 10 10}]
 } -result {{2.0 2.0} {2.0 2.0}}
 
+test samples-errors {samples give their ideals, offset and worst, in either order} -body {
+    list [codes::sample_errors {{2 0.5 515} {3 0.25 255}}] \
+         [codes::sample_errors {{3 0.25 255} {2 0.5 515}}]
+} -result {{{512 256} 1.0 2.0} {{256 512} 1.0 2.0}}
+
+test samples-garbled {a garbled input fails} -body {
+    codes::sample_errors {{2 abc 515}}
+} -returnCodes error -match glob -result {*not a number*}
+
 test offset-empty {no codes is an error} -body {
     codes::error_after_offset {} {}
 } -returnCodes error -match glob -result {*non-empty*}
