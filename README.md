@@ -37,21 +37,22 @@ The table below holds every row of the specification's limits, as judged by
 that `make test` makes in `.ci/run`). Every figure comes from the schematic
 netlists: no block is drawn or extracted yet, and the model does not exist
 yet. A figure over corners is the worst of tt, ss_cold, ss_hot and ff_hot
-unless the row names one corner. Halving the simulator's forced step moved
-single residue levels by up to 1.8 mV at tt (`make step-check`, design note
-5.2), so the residue figures carry a numerical error of that size.
+unless the row names one corner. Halving every forcing period of the
+simulator's step moved single residue levels by up to 0.44 mV at tt and
+changed no convert code (`make step-check`, design note 5.2), so the
+residue figures carry a numerical error of about 0.4 mV.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| residue_linearity | at most 4 mV, extracted | 2.67 mV at tt, 1.68 at ss_cold, 2.22 at ss_hot, 7.29 at ff_hot | schematic, `residue` | unmet at ff_hot |
-| residue_offset | -10 to 10 mV | -1.73 mV at ff_hot (worst) | schematic, `residue` | met |
-| supply_step | at most 4 mV, extracted | 1.34 mV at tt, 2.95 mV at ff_hot (worst) | schematic, `supply_step` | met on the schematic |
-| residue_gain | 7.96 to 8.04 at 3 sigma, tt | mean 7.985, sigma 0.068 (30 samples) | schematic, `gain` | unmet |
+| residue_linearity | at most 4 mV, extracted | 0.70 mV at tt, 0.23 at ss_cold, 0.90 at ss_hot, 10.34 at ff_hot | schematic, `residue` | unmet at ff_hot |
+| residue_offset | -10 to 10 mV | -1.31 mV at tt (worst) | schematic, `residue` | met |
+| supply_step | at most 4 mV, extracted | 0.25 mV at tt, 0.63 mV at ff_hot (worst) | schematic, `supply_step` | met on the schematic |
+| residue_gain | 7.96 to 8.04 at 3 sigma, tt | mean 8.0065, sigma 0.0056, so 7.990 to 8.023 (30 samples) | schematic, `gain` | met |
 | comparator_offset | -15 to 15 mV at 3 sigma, tt | -11.6 to +11.5 mV (30 samples) | schematic, `comparator` | met |
-| zcd_autozero, zcd_stability | at most 0.1 mV; at least 60 degrees | 0.072 mV at ss_hot (worst); 107.5 degrees at ss_cold (worst) | schematic, `zcd` | met |
-| codes_typical | at most 1 LSB at tt | 1.0 LSB | schematic, `convert` | met |
-| codes_corners | at most 2 LSB | 1.0 LSB at tt, 0.5 LSB at ss_cold, ss_hot and ff_hot | schematic, `convert` | met |
-| power | at most 0.9 mW at tt | 0.178 mW | schematic, `convert` | met |
+| zcd_autozero, zcd_stability | at most 0.1 mV; at least 60 degrees | 0.092 mV at ss_hot (worst); 87.6 degrees at ff_hot (worst) | schematic, `zcd` | met |
+| codes_typical | at most 1 LSB at tt | 0.5 LSB | schematic, `convert` | met |
+| codes_corners | at most 2 LSB | 0.5 LSB at tt, ss_cold, ss_hot and ff_hot | schematic, `convert` | met |
+| power | at most 0.9 mW at tt | 0.211 mW (0.155 to 0.291 mW over the corners) | schematic, `convert` | met |
 | model_agreement | at most 3 mV | none | model not built | open |
 | dnl_high, dnl_low | within 0.9 LSB | none | model not built | open |
 | missing_codes | 0 | none | model not built | open |
@@ -63,13 +64,17 @@ single residue levels by up to 1.8 mV at tt (`make step-check`, design note
 Every unmet or open row stands in `signoff/pending` with its reason and its
 attempts, so the verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`: beazc is not
 signed off. The project's own rows (switches, references, ramp, timing,
-detector, comparator kick) are in `signoff/beazc.toml`; those not met are
-listed in `signoff/pending` too.
+detector, comparator kick, overshoot spread and last stop of the residue)
+are in `signoff/beazc.toml`; those not met are listed in `signoff/pending`
+too. Of these only residue_overshoot_spread is unmet, at ff_hot (20.2 mV
+against 2 mV; 1.45 mV at tt), where the three lowest residue levels end
+early (design note 4.11).
 
 Outside CI, `make crossings` ran every block bench once at the four crossings
 that the sign-off corners leave out, and the power-up bench at tt and ss_cold
 ([doc/crossings.rst](doc/crossings.rst), schematic, 2026-12-21). Every block
-row holds at every crossing except four of the timing cell: its strobe delay
+row holds at every crossing except four of the timing cell (the detector's
+runs there were made before every detector stage was auto-zeroed): its strobe delay
 reaches 12.07 ns at ss with 1.89 V and -40 C and falls to 7.76 ns at ff with
 1.71 V and 105 C, against 8 to 12 ns, and the first stage-1 strobe ends 1.43
 and 2.60 ns before the next clock edge at ss with 1.89 V and at ff with high
@@ -97,10 +102,10 @@ Run every test, as CI does (`bash .ci/run` installs what is missing first):
 
     make test
 
-Rerun residue and convert at tt with the simulator's forced step halved,
-and write the change of every level and code into the design notes (about
-20 minutes on four cores; its configuration is `runs/step_check.toml`,
-outside `signoff/`, so CI does not run it):
+Rerun residue and convert at tt with every forcing period of the
+simulator's step halved, and write the change of every level and code into
+the design notes (about 50 minutes on four cores; its configuration is
+`runs/step_check.toml`, outside `signoff/`, so CI does not run it):
 
     make step-check
 
@@ -123,12 +128,17 @@ tests of the measurement code and the logic's frame test in Icarus, prints
 `signoff/pending`, and ends with a line `N passed, N failed`. It also prints
 the minutes of every simulation and their sum, and `.ci/run` closes with the
 CPU time of everything it ran. In the clean-clone run of 2026-12-21 on 8
-cores, `signoff run` made 100 simulations in 74.6 minutes of wall time, and
-the simulations' own durations added up to 590.8 minutes; that machine also
-ran other simulations for most of the time, so both figures are high. Either
-is far over the 30 minutes and 200 CPU-minutes aimed at. The four residue
-runs (27 to 39 minutes each) and the four convert runs (20 to 26 minutes)
-are the longest, over the 15 and 12 minutes aimed at.
+cores (commit 17d37f5), `signoff run` made 104 simulations in 98.8 minutes
+of wall time, and the simulations' own durations added up to 665.9 minutes,
+far over the 30 minutes and 200 CPU-minutes aimed at. The four convert runs
+(43 to 52 minutes each), the 30 gain samples (147 minutes together), the
+residue and supply_step runs (19 to 28 minutes each) and the zcd runs (18
+minutes each) are the longest. That run ended `SIGNOFF FAIL`: besides the
+listed rows, the four zcd runs were stopped by their 20-minute time-out, so
+no zcd row was judged. The time-out is now 40 minutes; every zcd row was met
+at the four corners in `signoff sim signoff/beazc.toml zcd` on the same
+detector, but the whole CI was not run again after that change. The figures
+of the table come from that run, and the zcd figures from `signoff sim`.
 
 ## Layout of the project
 
