@@ -136,8 +136,9 @@ residue and supply_step runs (19 to 28 minutes each) and the zcd runs (18
 minutes each) are the longest. That run ended `SIGNOFF FAIL`: besides the
 listed rows, the four zcd runs were stopped by their 20-minute time-out, so
 no zcd row was judged. The time-out is now 40 minutes; every zcd row was met
-at the four corners in `signoff sim signoff/beazc.toml zcd` on the same
-detector, but the whole CI was not run again after that change. The figures
+at the four corners in `signoff sim signoff/beazc.toml zcd` on the detector
+netlist just before its parallel units became instances of their own (the
+same circuit at the nominal sample), but the whole CI was not run again after that change. The figures
 of the table come from that run, and the zcd figures from `signoff sim`.
 
 ## Layout of the project
