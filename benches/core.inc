@@ -6,7 +6,8 @@
 
 * At the default reltol of 1e-3 a held vout drifted by 0.4 mV in 150 ns
 * and single levels moved by up to 1.2 mV when the forced steps below were
-* halved; at 3e-4 they move by 0.2 mV at most. chgtol sets the charge floor
+* halved; at 3e-4 the gain levels moved by 0.2 mV and the residue levels
+* by up to 0.44 mV (step check, design note 5.2). chgtol sets the charge floor
 * of the truncation check: the default held the steps of small gate nodes
 * and doubled the time points of the switching phases.
 .options reltol=3e-4 chgtol=1e-13 klu
