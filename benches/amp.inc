@@ -7,6 +7,21 @@
 * Neither comparator is strobed and stage 2 does not convert, so the run
 * holds only the sampling, the ramp and their switching.
 
+* ---------------------------------------------------------------------------
+* Tolerances and forcing periods
+* ---------------------------------------------------------------------------
+* These benches resolve vout to a few tenths of a mV. At the default reltol
+* of 1e-3 a held vout drifted by 0.4 mV in 150 ns. A sampling period of
+* 0.382 ns moved the lowest level by 0.67 mV against 0.191 ns, and 0.0955
+* and 0.0477 ns moved it by 0.02 mV at most. chgtol sets the charge floor of
+* the truncation check: the default held the steps of small gate nodes and
+* doubled the time points of the switching phases. step-check halves the
+* three periods.
+.options reltol=3e-4 chgtol=1e-13 klu
+.param approach_period = 1.236n
+.param step_period     = 0.191n
+.param sample_period   = 0.191n
+
 .include $ROOT/benches/core.inc
 
 * ---------------------------------------------------------------------------

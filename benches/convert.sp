@@ -12,35 +12,32 @@ rsup vdd_src vdda 1
 * ---------------------------------------------------------------------------
 * Input
 * ---------------------------------------------------------------------------
-* Frame f starts (h0) at 60 ns + 500 ns x f. Frames 0 and 1 are discarded.
-* Inputs alternate high and low. Each step lands during track (h1), except the
-* step into frame 3, which lands at h12 of frame 2: stage 2 then samples
-* frame 2's vout of about 0.77 V, just below its first level, while vx joins
-* vcm_s and the plates swing to 0.96 V.
-.param vin0 = 0.25
-.param vin1 = 0.85
-.param vin2 = 0.4962
-.param vin3 = 0.9612
-.param vin4 = 0.00312
-.param vin5 = 0.53275
-.param vin6 = 0.27975
-.param vin7 = 0.7133
+* Frame f starts (h0) at 60 ns + 500 ns x f, from the operating point with
+* the logic just out of reset. Inputs alternate high and low. Each step
+* lands during track (h1), except the step into frame 1, which lands at h12
+* of frame 0: stage 2 then samples frame 0's vout of about 0.77 V, just
+* below its first level, while vx joins vcm_s and the plates swing to
+* 0.96 V.
+.param vin0 = 0.4962
+.param vin1 = 0.9612
+.param vin2 = 0.00312
+.param vin3 = 0.53275
+.param vin4 = 0.27975
+.param vin5 = 0.7133
 
 vin_src vin_pin 0 pwl(0 {vin0}
-+  585n {vin0}  587n {vin1}
++  360n {vin0} 362n {vin1}
 + 1085n {vin1} 1087n {vin2}
-+ 1360n {vin2} 1362n {vin3}
++ 1585n {vin2} 1587n {vin3}
 + 2085n {vin3} 2087n {vin4}
-+ 2585n {vin4} 2587n {vin5}
-+ 3085n {vin5} 3087n {vin6}
-+ 3585n {vin6} 3587n {vin7})
++ 2585n {vin4} 2587n {vin5})
 rvin vin_pin vin 500
+.csparam vin0 = {vin0}
+.csparam vin1 = {vin1}
 .csparam vin2 = {vin2}
 .csparam vin3 = {vin3}
 .csparam vin4 = {vin4}
 .csparam vin5 = {vin5}
-.csparam vin6 = {vin6}
-.csparam vin7 = {vin7}
 
 * ---------------------------------------------------------------------------
 * Time step at the strobes
@@ -73,14 +70,20 @@ adac_s1 [s1_b3_d s1_b2_d s1_b1_d s1_b0_d] [s1_b3 s1_b2 s1_b1 s1_b0] bridge_out
 * ---------------------------------------------------------------------------
 .control
 save v(code) v(xcore.vout) v(xcore.s2_top_o) i(vsup) i(vref_src) i(vcm_src) i(vrefl_src) i(vrefh_src) v(vdd_src) v(vref_src) v(vcm_src) v(vrefl_src) v(vrefh_src)
-tran 1n 4270n
+tran 1n 3270n 0 3.3n
 
 * Codes, read at h8 of the frame after each input's own
-let frame = 2
-while frame <= 7
+let frame = 0
+while frame <= 5
   let t_read = 760e-9 + 500e-9 * frame
   meas tran code_read find v(code) at=$&t_read
-  let vin_now = vin2
+  let vin_now = vin0
+  if frame = 1
+    let vin_now = vin1
+  end
+  if frame = 2
+    let vin_now = vin2
+  end
   if frame = 3
     let vin_now = vin3
   end
@@ -89,12 +92,6 @@ while frame <= 7
   end
   if frame = 5
     let vin_now = vin5
-  end
-  if frame = 6
-    let vin_now = vin6
-  end
-  if frame = 7
-    let vin_now = vin7
   end
   echo "sample $&frame $&vin_now $&code_read"
   let t_held = 555e-9 + 500e-9 * frame
@@ -105,8 +102,8 @@ end
 
 * vout at each stage-2 sampling edge against 5 ns earlier
 let worst_shift = 0
-let edge = 4
-while edge <= 9
+let edge = 2
+while edge <= 7
   meas tran t_sample when v(xcore.s2_top_o)=0.9 fall=$&edge
   let t_before = t_sample - 5e-9
   meas tran vout_at_edge find v(xcore.vout) at=$&t_sample
@@ -120,25 +117,25 @@ end
 let vout_sample_shift_mv = worst_shift * 1000
 print vout_sample_shift_mv
 
-* Supply and reference power over frames 2 to 7
+* Supply and reference power over frames 1 to 5
 let p_vdd_w   = -v(vdd_src) * i(vsup)
 let p_vref_w  = -v(vref_src) * i(vref_src)
 let p_vcm_w   = -v(vcm_src) * i(vcm_src)
 let p_vrefl_w = -v(vrefl_src) * i(vrefl_src)
 let p_vrefh_w = -v(vrefh_src) * i(vrefh_src)
-meas tran p_vdd   avg p_vdd_w   from=1060n to=4060n
-meas tran p_vref  avg p_vref_w  from=1060n to=4060n
-meas tran p_vcm   avg p_vcm_w   from=1060n to=4060n
-meas tran p_vrefl avg p_vrefl_w from=1060n to=4060n
-meas tran p_vrefh avg p_vrefh_w from=1060n to=4060n
+meas tran p_vdd   avg p_vdd_w   from=560n to=3060n
+meas tran p_vref  avg p_vref_w  from=560n to=3060n
+meas tran p_vcm   avg p_vcm_w   from=560n to=3060n
+meas tran p_vrefl avg p_vrefl_w from=560n to=3060n
+meas tran p_vrefh avg p_vrefh_w from=560n to=3060n
 let power_mw = (p_vdd + p_vref + p_vcm + p_vrefl + p_vrefh) * 1000
 print power_mw
 
 * DC current of each reference, into the core
-meas tran vref_ua  avg i(vref_src)  from=1060n to=4060n
-meas tran vcm_ua   avg i(vcm_src)   from=1060n to=4060n
-meas tran vrefl_ua avg i(vrefl_src) from=1060n to=4060n
-meas tran vrefh_ua avg i(vrefh_src) from=1060n to=4060n
+meas tran vref_ua  avg i(vref_src)  from=560n to=3060n
+meas tran vcm_ua   avg i(vcm_src)   from=560n to=3060n
+meas tran vrefl_ua avg i(vrefl_src) from=560n to=3060n
+meas tran vrefh_ua avg i(vrefh_src) from=560n to=3060n
 let vref_dc_ua  = -1e6 * vref_ua
 let vcm_dc_ua   = -1e6 * vcm_ua
 let vrefl_dc_ua = -1e6 * vrefl_ua

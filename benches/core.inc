@@ -1,16 +1,9 @@
 * ---------------------------------------------------------------------------
 * core.inc   pins, references, clock, time step and core for converter benches
 * ---------------------------------------------------------------------------
-* The including bench supplies vdda (VDD behind 1 ohm) and drives the
-* control lines of xcore.
-
-* At the default reltol of 1e-3 a held vout drifted by 0.4 mV in 150 ns
-* and single levels moved by up to 1.2 mV when the forced steps below were
-* halved; at 3e-4 the gain levels moved by 0.2 mV and the residue levels
-* by up to 0.44 mV (step check, design note 5.2). chgtol sets the charge floor
-* of the truncation check: the default held the steps of small gate nodes
-* and doubled the time points of the switching phases.
-.options reltol=3e-4 chgtol=1e-13 klu
+* The including bench supplies vdda (VDD behind 1 ohm), drives the
+* control lines of xcore, and sets the tolerances and the forcing periods
+* approach_period, step_period and sample_period before this file.
 
 * ---------------------------------------------------------------------------
 * Time step
@@ -33,29 +26,39 @@ bmq2   mq2   0 v = v(xcore.xcmp2.q)
 cmq2   mq2   0 1p
 
 * Sines on further 1 pF capacitors hold the step small where an event sets
-* a figure, gated by the state of the ramp. Their periods are kept off whole
-* fractions of the 1 ns step of the tran lines, because a sine sampled once a
-* period looks constant to the truncation check and forces nothing. The step
-* comes out near a sixth of the period. step-check halves every period.
+* a figure, gated by the state of the ramp. Every gate closes fully a
+* margin short of its logic level and is clamped at zero, because
+* supply_step moves the logic levels 50 mV off the nominal VDD, and a gate
+* left a few per cent open held a 25 ps step through the rest of each
+* stepped frame. The periods come from the including file. They are kept
+* off whole fractions of the 1 ns step and of the 3.3 ns largest step of the
+* tran lines, because a sine sampled once a period looks constant to the
+* truncation check and forces nothing. The step comes out near a twelfth of
+* the period.
 *
-* Approach: from the start of the ramp to the coarse stop, weighted by how
+* Approach: from the start of the ramp to the fine stop, weighted by how
 * near vx is to its sampled level and falling off steeply beyond about
-* 4 mV. Stage 1 of the detector sits at its own trip during the auto-zero,
-* so its input less its output is (G1 + 1) times vx's distance from that
-* level, zero at the crossing at every corner. The window opens a few ns
-* before det rises, so that no step spans det's rise, the coarse stop and
-* the arming of the fine latch together.
-.param approach_period = 1.236n
+* 4 mV, so that both crossings are covered. Stage 1 of the detector sits at
+* its own trip during the auto-zero, so its input less its output is
+* (G1 + 1) times vx's distance from that level, zero at the crossing at
+* every corner. The window opens a few ns before det rises, so that no step
+* spans det's rise, the coarse stop and the arming of the fine latch
+* together.
 bnear  near  0 v = (v(xcore.xzcd.in1) - v(xcore.xzcd.xfe.out1)) / 0.02
-bapp   appf  0 v = v(xcore.run) / {vdd} * (1 - v(xcore.xresamp.stop) / {vdd})
+bapp   appf  0 v = v(xcore.run) / {vdd} * max(0, 1 - 1.1 * v(xcore.xresamp.fstop) / {vdd})
 +              / (1 + v(near) * v(near) * v(near) * v(near)) * sin(6.2832 * time / {approach_period})
 capp   appf  0 1p
 
-* Fine phase: from det's rise or the coarse stop to a few ns after the fine
-* stop (an RC tail), so that the fall of det and the fine stop are resolved.
-.param step_period = 0.191n
-bwin   win   0 v = min(1, 50 * v(xcore.det) / {vdd} + v(xcore.xresamp.stop) / {vdd})
-+              * (1 - v(xcore.xresamp.fstop) / {vdd}) * v(xcore.run) / {vdd}
+* Stops: from det's rise to about 2.5 ns after the coarse stop, which
+* covers the arming of the fine latch (stopd lags the stop by 1.5 ns), and
+* again from the start of det's fall to a few ns after the fine stop (an
+* RC tail). Between the two only the approach window runs, as det holds
+* high while vout ramps down.
+rstd   mstop stopd 1.5k
+cstd   stopd 0     1p
+bwin   win   0 v = (min(1, 50 * v(xcore.det) / {vdd}) * min(1, max(0, 5 * (0.9 - v(stopd) / {vdd})))
++              + max(0, min(1, 20 * (0.96 - v(xcore.det) / {vdd}))) * v(xcore.xresamp.stop) / {vdd})
++              * max(0, 1 - 1.1 * v(xcore.xresamp.fstop) / {vdd}) * v(xcore.run) / {vdd}
 rwin   win   winf 1k
 cwin   winf  0 0.3p
 bstep  stepf 0 v = min(1, max(v(win), v(winf))) * sin(6.2832 * time / {step_period})
@@ -63,9 +66,10 @@ cstep  stepf 0 1p
 
 * Sampling: from the fall of s1_top at the core's pin, through the top
 * plate's opening, until a few ns after the auto-zero has opened (az_o), so
-* that the window follows the timing cell's delays at every corner.
-.param sample_period = 0.191n
-bsmpw  smpw  0 v = (1 - v(s1_top) / {vdd}) * v(xcore.az_o) / {vdd}
+* that the window follows the timing cell's delays at every corner. The
+* floating nodes of the detector swing by hundreds of mV as the input gates
+* open and the DAC is enabled, inside the window.
+bsmpw  smpw  0 v = max(0, 1 - v(s1_top) / {vdd}) * v(xcore.az_o) / {vdd}
 rsmpw  smpw  smpt 1k
 csmpw  smpt  0 1p
 bsmp   smpf  0 v = min(1, max(v(smpw), 2 * v(smpt))) * sin(6.2832 * time / {sample_period})

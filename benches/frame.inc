@@ -4,6 +4,18 @@
 * The including bench supplies vdda (VDD behind 1 ohm) and the stage-1 bit
 * lines s1_b3..s1_b0.
 
+* ---------------------------------------------------------------------------
+* Tolerances and forcing periods
+* ---------------------------------------------------------------------------
+* The converter bench reads codes, whose LSB is 7.8 mV at vout. With these
+* settings every code of convert at tt matched the run at reltol 3e-4 with
+* the amplifier benches' periods, and vout moved by 0.73 mV at most, at
+* less than half the time. step-check halves the four periods.
+.options reltol=1e-3 chgtol=1e-13 klu
+.param approach_period = 1.236n
+.param step_period     = 1.236n
+.param sample_period   = 0.618n
+
 .include $ROOT/benches/core.inc
 
 * Logic in d_cosim, reset released at 40 ns, so frame 0 starts at the 60 ns edge

@@ -23,22 +23,22 @@ vb0 s1_b0 0 {vdd}
 * ---------------------------------------------------------------------------
 * Eleven levels in alternating order, three of them at the bottom of the
 * range (vout 0.30, 0.31 and 0.33 V), each stepped at h1 of its own frame.
-* Frame 0 is discarded.
+* Frame 0 starts from the operating point, which the next frame at the
+* same input reproduces within 0.05 mV, so every frame is measured.
 .param vbase = {7*vref/16}
-.param r0  = 0.05
-.param r1  = 0
-.param r2  = 0.125
-.param r3  = 0.00125
-.param r4  = 0.1125
-.param r5  = 0.00375
-.param r6  = 0.1
-.param r7  = 0.025
-.param r8  = 0.0875
-.param r9  = 0.0375
-.param r10 = 0.075
-.param r11 = 0.0625
+.param r0  = 0
+.param r1  = 0.125
+.param r2  = 0.00125
+.param r3  = 0.1125
+.param r4  = 0.00375
+.param r5  = 0.1
+.param r6  = 0.025
+.param r7  = 0.0875
+.param r8  = 0.0375
+.param r9  = 0.075
+.param r10 = 0.0625
 vin_src vin_pin 0 pwl(0 {vbase+r0}
-+  585n {vbase+r0}   587n {vbase+r1}
++  585n {vbase+r0}  587n {vbase+r1}
 + 1085n {vbase+r1}  1087n {vbase+r2}
 + 1585n {vbase+r2}  1587n {vbase+r3}
 + 2085n {vbase+r3}  2087n {vbase+r4}
@@ -47,11 +47,11 @@ vin_src vin_pin 0 pwl(0 {vbase+r0}
 + 3585n {vbase+r6}  3587n {vbase+r7}
 + 4085n {vbase+r7}  4087n {vbase+r8}
 + 4585n {vbase+r8}  4587n {vbase+r9}
-+ 5085n {vbase+r9}  5087n {vbase+r10}
-+ 5585n {vbase+r10} 5587n {vbase+r11})
++ 5085n {vbase+r9}  5087n {vbase+r10})
 rvin vin_pin vin 500
 
 .csparam vbase = {vbase}
+.csparam r0 = {r0}
 .csparam r1 = {r1}
 .csparam r2 = {r2}
 .csparam r3 = {r3}
@@ -62,7 +62,6 @@ rvin vin_pin vin 500
 .csparam r8 = {r8}
 .csparam r9 = {r9}
 .csparam r10 = {r10}
-.csparam r11 = {r11}
 .csparam vrefl_nominal = {vrefl}
 
 * ---------------------------------------------------------------------------
@@ -70,9 +69,9 @@ rvin vin_pin vin 500
 * ---------------------------------------------------------------------------
 .control
 save v(xcore.vout) v(xcore.vx) v(xcore.det) v(xcore.s1_top_o)
-tran 1n 6060n
+tran 1n 5560n 0 3.3n
 
-compose residues values $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11
+compose residues values $&r0 $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10
 echo "reference $&vrefl_nominal $&vbase"
 
 * vout 5 ns before stage 2 samples it. The overshoot of a level is vout at
@@ -81,8 +80,8 @@ echo "reference $&vrefl_nominal $&vbase"
 let overshoots = vector(11)
 let measured = 0
 let last_stop_ns = -1
-let frame = 1
-while frame <= 11
+let frame = 0
+while frame <= 10
   let t_start = 60e-9 + 500e-9 * frame
   let t_hold = t_start + 495e-9
   let t_h4 = t_start + 99e-9
@@ -102,19 +101,19 @@ while frame <= 11
   if vout_held > 0 and t_cross > t_h9 and t_last > t_cross
     meas tran vout_cross find v(xcore.vout) at=$&t_cross
     let overshoot = vout_held - vout_cross
-    let overshoots[frame - 1] = overshoot
+    let overshoots[frame] = overshoot
     echo "overshoot $&frame $&overshoot"
     let measured = measured + 1
   end
-  if frame = 2 and t_last > t_h9
+  if frame = 1 and t_last > t_h9
     let last_stop_ns = (t_last - t_start) * 1e9
   end
-  let vin_now = vbase + residues[frame - 1]
+  let vin_now = vbase + residues[frame]
   echo "sample $&frame $&vin_now $&vout_held"
   let frame = frame + 1
 end
 
-* The top level (vout 1.30 V) is frame 2
+* The top level (vout 1.30 V) is frame 1
 if measured = 11
   let overshoot_spread_mv = 1000 * (vecmax(overshoots) - vecmin(overshoots))
   print overshoot_spread_mv

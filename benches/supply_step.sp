@@ -11,17 +11,18 @@ beazc supply_step: mid-range amplified output against 50 mV supply steps
 * ---------------------------------------------------------------------------
 * Supply
 * ---------------------------------------------------------------------------
-* Steps of 50 mV with 2 ns edges land at h1 of frames 3 to 6, while the
+* Steps of 50 mV with 2 ns edges land at h1 of frames 1 to 4, while the
 * detector auto-zeroes. The first step goes toward 1.8 V (up at 1.80 V), and
 * the second the other way where the supply range allows it (down at 1.80 V),
-* each followed by a step back.
+* each followed by a step back. Frame 0 converts at the nominal supply from
+* the operating point, which a later frame reproduces within 0.05 mV.
 .param step_first  = {vdd < 1.85 ? 0.05 : -0.05}
 .param step_second = {vdd > 1.75 ? -0.05 : 0.05}
 vsup vdd_src 0 pwl(0 {vdd}
-+ 1585n {vdd}             1587n {vdd+step_first}
-+ 2085n {vdd+step_first}  2087n {vdd}
-+ 2585n {vdd}             2587n {vdd+step_second}
-+ 3085n {vdd+step_second} 3087n {vdd})
++  585n {vdd}             587n {vdd+step_first}
++ 1085n {vdd+step_first} 1087n {vdd}
++ 1585n {vdd}            1587n {vdd+step_second}
++ 2085n {vdd+step_second} 2087n {vdd})
 rsup vdd_src vdda 1
 
 * Stage-1 code held at 7, mid-range input (vout near 0.8 V)
@@ -34,21 +35,21 @@ rvin vin_pin vin 500
 
 .control
 save v(xcore.vout)
-tran 1n 3560n
+tran 1n 2560n 0 3.3n
 
-* vout 5 ns before stage 2 samples, frames 2 to 6
+* vout 5 ns before stage 2 samples, frames 0 to 4
+meas tran vout0 find v(xcore.vout) at=555n
+meas tran vout1 find v(xcore.vout) at=1055n
 meas tran vout2 find v(xcore.vout) at=1555n
 meas tran vout3 find v(xcore.vout) at=2055n
 meas tran vout4 find v(xcore.vout) at=2555n
-meas tran vout5 find v(xcore.vout) at=3055n
-meas tran vout6 find v(xcore.vout) at=3555n
 
 * Largest shift between neighbouring frames, either sign
 let shifts = vector(4)
-let shifts[0] = abs(vout3 - vout2)
-let shifts[1] = abs(vout4 - vout3)
-let shifts[2] = abs(vout5 - vout4)
-let shifts[3] = abs(vout6 - vout5)
+let shifts[0] = abs(vout1 - vout0)
+let shifts[1] = abs(vout2 - vout1)
+let shifts[2] = abs(vout3 - vout2)
+let shifts[3] = abs(vout4 - vout3)
 let shift_mv = 1000 * vecmax(shifts)
 print shift_mv
 .endc

@@ -247,8 +247,8 @@ figures are listed below.
        h0 while stage 2 samples a vout of 0.77 V
      - code_error_lsb, power_mw, vout_sample_shift_mv
    * - residue
-     - k1 forced to 7, eleven inputs in alternating order in frames 1 to
-       11, three at the bottom of the range, on bench controls with stage 2
+     - k1 forced to 7, eleven inputs in alternating order in frames 0 to
+       10, three at the bottom of the range, on bench controls with stage 2
        idle
      - linearity_mv, offset_in_mv, overshoot_spread_mv, last_stop_ns
    * - supply_step
@@ -258,7 +258,7 @@ figures are listed below.
        figure
      - shift_mv
    * - gain
-     - Two inputs at 62.5 mV +/- 50 mV residue in frames 1 and 2 on bench
+     - Two inputs at 62.5 mV +/- 50 mV residue in frames 0 and 1 on bench
        controls, over 30 mismatch samples
      - gain
    * - comparator, zcd, timing, resamp, sar1_dac, sar2_dac, refs
@@ -276,10 +276,10 @@ Every error figure with only a maximum is a worst absolute value.
 specification's ranges that the sign-off corners leave out, and the
 power-up bench, and writes ``doc/crossings.rst``.
 
-The converter benches hold the time step small only where an event sets a
-figure, and keep 1 ns steps elsewhere. A sine on a bench capacitor, driven
-by a B source and gated by the state of the circuit, holds the step near a
-sixth of its period. The windows are listed below.
+The converter benches hold the time step small only where an event sets
+a figure, and take steps of up to 3.3 ns elsewhere. A sine on a bench
+capacitor, driven by a B source and gated by the state of the circuit,
+holds the step near a twelfth of its period. The windows are listed below.
 
 .. list-table:: Forced time step
    :header-rows: 1
@@ -289,27 +289,60 @@ sixth of its period. The windows are listed below.
      - Open
      - Period
    * - sampling
-     - 100.5 to 109 ns into each frame, around the stage-1 top plate and
-       the auto-zero opening
-     - sample_period, 0.191 ns
+     - from the fall of s1_top at the pin to a few ns after the auto-zero
+       has opened, about 100.8 to 106 ns into each frame
+     - sample_period
    * - approach
-     - from the start of the ramp to the coarse stop, weighted by how near
+     - from the start of the ramp to the fine stop, weighted by how near
        vx is to its sampled level (stage 1 of the detector, input less
        output)
-     - approach_period, 1.236 ns
-   * - fine
-     - from det's rise to a few ns after the fine stop
-     - step_period, 0.191 ns
+     - approach_period
+   * - stops
+     - from det's rise to about 2.5 ns after the coarse stop, and from the
+       start of det's fall to a few ns after the fine stop
+     - step_period
    * - strobes, stage-2 sample (``convert`` only)
      - about 2 ns after each strobe edge, and 0.5 to 4 ns into each frame
-     - strobe_period, 1.236 ns; sample_period
+     - strobe_period; sample_period
 
-No period is a whole fraction of the 1 ns step, because a sine sampled once
-a period looks constant to the truncation check. The approach window
-exists because the check cannot reject the step in which a latch jumps, as
-its tolerance grows with that step's own current: one 1 ns step once spanned
-det's rise, the coarse stop and the arming of the fine latch, so the fine
-latch set at the coarse stop. The benches run with reltol 3e-4, at which a
-held vout no longer drifts. ``make step-check`` runs residue and convert at
-tt again with every period halved and records the change of every level and
-code in the design notes.
+Each bench sets its own tolerance and periods, listed below. The benches
+on bench controls resolve vout to a few tenths of a mV, while convert reads
+codes, whose LSB is 7.8 mV at vout.
+
+.. list-table:: Tolerances and periods
+   :header-rows: 1
+   :widths: 34 12 14 14 14 12
+
+   * - Benches
+     - reltol
+     - approach
+     - stops
+     - sampling
+     - strobes
+   * - residue, gain, supply_step (``amp.inc``)
+     - 3e-4
+     - 1.236 ns
+     - 0.191 ns
+     - 0.191 ns
+     - none
+   * - convert (``frame.inc``)
+     - 1e-3
+     - 1.236 ns
+     - 1.236 ns
+     - 0.618 ns
+     - 1.236 ns
+
+No period is a whole fraction of the 1 ns step or of the 3.3 ns largest
+step, because a sine sampled once a period looks constant to the truncation
+check. The approach window exists because the check cannot reject the step
+in which a latch jumps, as its tolerance grows with that step's own current:
+one 1 ns step once spanned det's rise, the coarse stop and the arming of the
+fine latch, so the fine latch set at the coarse stop. At reltol 1e-3 a held
+vout drifted by 0.4 mV in 150 ns, which matters to the amplifier benches
+only. ``make step-check`` runs residue and convert at tt again with every
+period halved and records the change of every level and code in the design
+notes.
+
+Frame 0 of each converter bench starts from the operating point and is
+measured: a frame that follows it at the same input gives the same vout
+within 0.05 mV.

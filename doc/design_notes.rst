@@ -329,3 +329,41 @@ the way: a B source pastes a brace expression in as text, so
 ``time/{period*dts}`` became ``time/period*dts`` and the first halving runs
 doubled the period instead, and a period that divides the tran step forces
 nothing (note 5.3). Every period is now bracketed and off the grid.
+
+5.7 Cost of the converter benches
+---------------------------------
+
+The clean-clone run of commit 17d37f5 summed 666 minutes of simulation.
+Of about 2200 time points in one residue frame at tt, about 400 fell in the
+sampling window and 1100 in the ramp, where the fine window held a 16 ps
+step through the whole 14 ns of the fine ramp (a two-frame copy of the
+residue deck, time points counted from its output). In convert a frame
+took about 6500 points, 2000 of them in the fine window. supply_step was
+slower per frame than residue: with the supply 50 mV above the nominal
+VDD, det and fstop sat above the VDD that the gates divide by, so every
+window was left a few per cent open, which held a 25 ps step through the
+rest of each stepped frame (24825 points in five frames).
+
+The fine window is now two short ones, from det's rise to about 2.5 ns
+after the coarse stop and from the start of det's fall to the fine stop,
+and the approach window, whose weight is already near one at either
+crossing, runs on to the fine stop. On the two-frame deck this gave the
+same vout to 0.01 mV with 14 % fewer points, and a largest step of 3.3 ns
+took 16 % more off with vout within 0.03 mV. Every gate now closes a
+margin short of its logic level. Frame 0 of each bench is measured: at the
+same input as frame 1 it gave the same vout within 0.05 mV. convert takes
+its own tolerance and periods (reltol 1e-3, periods of 1.236, 1.236, 0.618
+and 1.236 ns): its six codes at tt were those of the run with the
+amplifier benches' settings, vout moved by 0.73 mV at most, and halving the
+four periods changed no code and moved vout by 0.76 mV at most.
+
+At tt on a loaded machine residue went from 9.7 to 7.0 minutes, convert
+from 25.6 to 9.5, supply_step from 9.3 to 3.3, and a gain sample takes
+about 1.7 minutes. The amplifier benches stay at reltol 3e-4 and a 0.191 ns
+sampling period. On the two-frame deck, sampling periods of 0.382, 0.191,
+0.0955 and 0.0477 ns gave the top level 1.28929, 1.28969, 1.28943 and
+1.28957 V and the lowest 0.28953, 0.29020, 0.29020 and 0.29018 V: the
+lowest level has settled at 0.191 ns, while the top level wanders by about
+0.2 mV, and reltol 1e-4 moved both by 0.4 to 0.6 mV with a halving at that
+tolerance still moving them by 0.14 to 0.18 mV. This wander bounds what the
+step check can show.

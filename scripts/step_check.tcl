@@ -9,12 +9,20 @@ namespace eval step_check {
     variable vout_limit_mv 0.3
     variable begin ".. step-check begin"
     variable end   ".. step-check end"
-    variable names {approach_period step_period sample_period strobe_period}
+    # Forcing periods of each bench, and the files that set them
+    variable names {
+        residue {approach_period step_period sample_period}
+        convert {approach_period step_period sample_period strobe_period}
+    }
+    variable sources {
+        residue {benches/amp.inc benches/residue.sp}
+        convert {benches/frame.inc benches/convert.sp}
+    }
 }
 
-# Forcing periods in ns, from the .param lines of the given texts
-proc step_check::periods {texts} {
-    variable names
+# Forcing periods in ns, from the .param lines of the given texts; each of
+# the names must be found
+proc step_check::periods {texts names} {
     set found [dict create]
     foreach text $texts {
         foreach {line name value} [regexp -all -inline -line \
@@ -22,12 +30,14 @@ proc step_check::periods {texts} {
             dict set found $name $value
         }
     }
+    set periods [dict create]
     foreach name $names {
         if {![dict exists $found $name]} {
             error "no forcing period $name"
         }
+        dict set periods $name [dict get $found $name]
     }
-    return $found
+    return $periods
 }
 
 # Deck text with every forcing period halved. The last .param of a name
@@ -112,16 +122,19 @@ proc step_check::main {} {
     cd $root
     file mkdir build/step_check
 
-    set sources [dict create]
-    foreach file {benches/core.inc benches/residue.sp benches/convert.sp} {
-        set handle [open $file]
-        dict set sources $file [read $handle]
-        close $handle
-    }
-    set periods [periods [dict values $sources]]
+    variable names
+    variable sources
+    set periods [dict create]
     foreach bench {residue convert} {
+        set texts {}
+        foreach file [dict get $sources $bench] {
+            set handle [open $file]
+            lappend texts [read $handle]
+            close $handle
+        }
+        dict set periods $bench [periods $texts [dict get $names $bench]]
         set handle [open build/step_check/$bench.sp w]
-        puts -nonewline $handle [halve [dict get $sources benches/$bench.sp] $periods]
+        puts -nonewline $handle [halve [lindex $texts end] [dict get $periods $bench]]
         close $handle
     }
     set handle [open build/step_check/periods w]
@@ -176,16 +189,20 @@ proc step_check::report {} {
     set periods [string trim [read $handle]]
     close $handle
     set described {}
-    dict for {name value} $periods {
-        lappend described "$name $value ns"
+    dict for {bench values} $periods {
+        set each {}
+        dict for {name value} $values {
+            lappend each "$name $value ns"
+        }
+        lappend described "$bench [join $each {, }]"
     }
 
     # Section of the design notes
     set lines {}
     lappend lines "Written by \`\`make step-check\`\` (scripts/step_check.tcl) on\
         [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from \`\`residue\`\`\
-        and \`\`convert\`\` at tt on the schematic, with the forcing periods\
-        [join $described {, }] and with each of them halved. The limit of 0.3 mV\
+        and \`\`convert\`\` at tt on the schematic, with the forcing periods of\
+        [join $described { and of }] and with each of them halved. The limit of 0.3 mV\
         holds the residue levels, and no convert code may change."
     lappend lines ""
     lappend lines "======== ===== ============ ============ ============"

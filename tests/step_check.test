@@ -17,11 +17,18 @@ set log_count 0
 test periods-read {every forcing period is read from the texts} -body {
     set texts [list ".param approach_period = 1.236n\n.param step_period = 0.191n" \
                     ".param sample_period = 0.191n\n.param strobe_period = 1.236n\n"]
-    step_check::periods $texts
+    step_check::periods $texts {approach_period step_period sample_period strobe_period}
 } -result {approach_period 1.236 step_period 0.191 sample_period 0.191 strobe_period 1.236}
 
+test periods-named {only the named periods are kept, the later text's value winning} -body {
+    set texts [list ".param approach_period = 1.236n\n.param step_period = 0.191n\n.param strobe_period = 4n" \
+                    ".param step_period = 0.5n\n.param sample_period = 0.191n"]
+    step_check::periods $texts {approach_period step_period sample_period}
+} -result {approach_period 1.236 step_period 0.5 sample_period 0.191}
+
 test periods-missing {a missing forcing period fails} -body {
-    step_check::periods [list ".param approach_period = 1.236n\n.param step_period = 0.191n"]
+    step_check::periods [list ".param approach_period = 1.236n\n.param step_period = 0.191n"] \
+        {approach_period step_period sample_period}
 } -returnCodes error -result {no forcing period sample_period}
 
 # Deck halving
