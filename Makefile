@@ -8,9 +8,26 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/beazc_logic.sv rtl/beazc_cosim.sv
 COSIM    := build/rtl/beazc_cosim.so
 
-.PHONY: all convert test step-check crossings crossings-doc crossings-mismatch crossings-clean clean
+.PHONY: all convert layout layout-png test step-check crossings crossings-doc crossings-mismatch crossings-clean clean
 
 all: $(COSIM)
+
+# Drawn cells, from their Magic scripts
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/caparray.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
+
+# Pictures of the drawn cells for the documents
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) layout/picture.py build/layout/caparray.gds doc/caparray_layout.png
 
 # Logic for ngspice's d_cosim. vlnggen names the library after a .v source,
 # so with SystemVerilog sources it writes ".so", which is renamed here.
@@ -78,7 +95,7 @@ crossings-mismatch: $(COSIM)
 crossings-clean:
 	rm -rf $(CROSS)
 
-test: $(COSIM)
+test: $(COSIM) $(LAYOUTS)
 	$(TCLSH) tests/run_all.tcl $(CONFIGS)
 
 clean:

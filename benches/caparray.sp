@@ -8,12 +8,12 @@ beazc caparray: C1 over C2 of the stage-1 array
 vc1a   b1all 0 dc 0 ac 1
 vouta  outa  0 0
 vxa    vxa   0 0
-xa     vxa b1all b1all b1all b1all b1all outa caparray
+xa     vxa b1all b1all b1all b1all b1all outa 0 caparray
 
 vc1b   b1gnd 0 0
 voutb  outb  0 dc 0 ac 1
 vxb    vxb   0 0
-xb     vxb b1gnd b1gnd b1gnd b1gnd b1gnd outb caparray
+xb     vxb b1gnd b1gnd b1gnd b1gnd b1gnd outb 0 caparray
 
 .control
 set num_threads=1

@@ -57,7 +57,7 @@ xamp   vdd 0 vrefh vout vrefl_s vpre 0 vdd 0 0 vbn vbp resamp
 rvin   svin  vin 500
 
 xdac   vdd 0 vin vref vcm vcm_s vx vr1 p8 p4 p2 p1 pd top trk en b3 b2 0 0 half sar1_dac
-xarray vx p8 p4 p2 p1 pd vout caparray
+xarray vx p8 p4 p2 p1 pd vout 0 caparray
 
 * Detector input on vx (estimate)
 cdet   vx 0 20f

@@ -61,7 +61,7 @@ vsupa vdd vdd_a 0
 xduta vdd_a 0 vrefha vout_a vrefl_s vpre det_a hold pre run vbn_a vbp_a resamp
 
 * C1/C2 with stage-1 code 7 on the bottom plates
-xarra vx_a b8 b4 b2 b1 bd vout_a caparray
+xarra vx_a b8 b4 b2 b1 bd vout_a 0 caparray
 xvxa  vx_a vxrst vcmpin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Stage-2 array stand-in, 0.34 pF
@@ -87,7 +87,7 @@ xmcp  vmp vbp_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * ---------------------------------------------------------------------------
 
 xdutb vdd 0 vrefhb vout_b vrefl_s vpre det_b hold pre run vbn_b vbp_b resamp
-xarrb vx_b b8 b4 b2 b1 bd vout_b caparray
+xarrb vx_b b8 b4 b2 b1 bd vout_b 0 caparray
 xvxb  vx_b vxrst vcmpin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 rs2b  vout_b s2b 1k
 xs2b  vcmpin s2b sky130_fd_pr__cap_mim_m3_1 w=12.86 l=12.86

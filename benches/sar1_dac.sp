@@ -24,7 +24,7 @@ xrefs vdd 0 vref vcm vrefl vrefh vcm_s vrefl_s vpre refs
 * Stage 1 under test
 * ---------------------------------------------------------------------------
 xdac vdd 0 vin vref vcm vcm_s vx vr1 p8 p4 p2 p1 pd top trk en b3 blow blow blow half sar1_dac
-xcap vx p8 p4 p2 p1 pd vout caparray
+xcap vx p8 p4 p2 p1 pd vout 0 caparray
 
 * comparator and detector inputs on vx, comparator input on vr1 (estimates)
 cload_vx  vx  0 50f

@@ -71,7 +71,7 @@ xazb   azd 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 * Track vin, B1..B4 trials that swing vx about 0.2 V each way, then k1 = 7
 * with the dummy to VSS at 200 ns. step moves the dummy plate after the
 * auto-zero for the small-signal test.
-xarray vx b8 b4 b2 b1 bd vout caparray
+xarray vx b8 b4 b2 b1 bd vout 0 caparray
 vb8    b8s 0 pwl(0 {vin} {shift+102.5n} {vin} {shift+103.5n} {vref} {shift+127.5n} {vref} {shift+128.5n} 0)
 vb4    b4s 0 pwl(0 {vin} {shift+102.5n} {vin} {shift+103.5n} 0 {shift+127.5n} 0 {shift+128.5n} {vref})
 vb2    b2s 0 pwl(0 {vin} {shift+102.5n} {vin} {shift+103.5n} 0 {shift+152.5n} 0 {shift+153.5n} {vref})

@@ -61,7 +61,7 @@ xtiming   VDD VSS vbn vbp s1_top_b s1_track_b cmp1_en_b s2_top_b s2_track_b cmp2
 +         s2_top_o s2_trk_o s2_en_o stb2 hold pre run timing
 
 * Stage 1 and residue amplifier
-xcaps     vx p8 p4 p2 p1 pd vout caparray
+xcaps     vx p8 p4 p2 p1 pd vout VSS caparray
 xdac1     VDD VSS VIN VREF VCM vcm_s vx vr1 p8 p4 p2 p1 pd s1_top_o s1_trk_o s1_en_o
 +         s1_b3_b s1_b2_b s1_b1_b s1_b0_b s1_half_b sar1_dac
 xcmp1     VDD VSS vbp vr1 vx stb1 cmp1_q comparator

@@ -5,7 +5,7 @@
 * Top plates (first terminal) all on vx, so the bottom-plate parasitic stays on the
 * driven side.
 
-.subckt caparray vx b8 b4 b2 b1 bd vout
+.subckt caparray vx b8 b4 b2 b1 bd vout VSS
 
 * C1 MSB group, 8 units
 xc8a vx b8 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
@@ -33,14 +33,6 @@ xcda vx bd sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 xcfa vx vout sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 xcfb vx vout sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 
-* Estimated wiring
-* Bottom plates on metal3 over field, about 0.04 fF/um2 of plate plus straps;
-* vx strap about 20 fF to substrate; no vx-to-vout coupling outside C2.
-cpvx  vx   0 20f
-cpb8  b8   0 12f
-cpb4  b4   0 6f
-cpb2  b2   0 3f
-cpb1  b1   0 2f
-cpbd  bd   0 2f
-cpout vout 0 8f
+* The drawn array (layout/caparray.tcl) adds a ring of dummy units with
+* both plates on VSS, which LVS drops, and its wiring comes from extraction.
 .ends caparray
