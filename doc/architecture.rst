@@ -346,3 +346,57 @@ notes.
 Frame 0 of each converter bench starts from the operating point and is
 measured: a frame that follows it at the same input gives the same vout
 within 0.05 mV.
+
+7. Layout
+=========
+
+The stage-1 array with C2 (caparray) is drawn by ``layout/caparray.tcl`` in
+Magic from the kit's own MIM generator, one 5.44 um unit instanced 42
+times on a 10 um by 7 um grid (``make layout`` writes
+``build/layout/caparray.gds``). The 18 units of C1 and C2 fill an inner
+block of four rows and five columns, ringed by dummy units whose plates are
+both on VSS, and two more dummies complete the block. The block is listed
+below, bottom row first. Every group is symmetric about the block's centre.
+
+.. list-table:: Inner block of the array, bottom row first
+   :header-rows: 0
+
+   * - VSS
+     - b4
+     - b2
+     - b4
+     - b8
+   * - vout
+     - b8
+     - b1
+     - b8
+     - b8
+   * - b8
+     - b8
+     - bd
+     - b8
+     - vout
+   * - b8
+     - b4
+     - b2
+     - b4
+     - VSS
+
+The top plates (vx) are joined by metal4 straps down each column and a
+metal5 bus over the top dummy row, where the vx port lies. Each bottom plate
+drops to metal2 under its own metal4 tab, runs into the gap on its right and
+down a metal1 track to a metal3 bus below the array, where the ports b8,
+b4, b2, b1, bd, vout and VSS lie. The C2 units sit on the block's left and
+right edges, so their tracks leave through gaps that no vx strap crosses.
+The cell measures 3514 um2.
+
+Extracted (``signoff run signoff/caparray.toml``, which also passes DRC in
+KLayout and Magic and LVS), C1 is 1056.5 fF and C2 131.8 fF at tt, a ratio
+of 8.0136. Magic gives every unit about 3.5 fF from its top plate to its
+own bottom plate outside the device (3.43 fF for each C2 unit, 3.60 and
+3.65 fF for the single units on b1 and bd), so the 6.85 fF it finds between
+vx and vout is that of the two C2 units' own edges, and the wiring adds no
+coupling that stands out from the spread between units.
+
+.. image:: caparray_layout.png
+   :width: 90 %

@@ -367,3 +367,26 @@ lowest level has settled at 0.191 ns, while the top level wanders by about
 0.2 mV, and reltol 1e-4 moved both by 0.4 to 0.6 mV with a halving at that
 tolerance still moving them by 0.14 to 0.18 mV. This wander bounds what the
 step check can show.
+
+6. Layout
+=========
+
+6.1 Units placed off their centres
+----------------------------------
+
+The first array extracted with every top plate on its own net, then with
+every plate shorted to vx. Magic's getcell puts a cell's lower left corner
+at the box, not its origin, so each unit sat 3.65 um right and 2.92 um up
+from where the straps were drawn; and the script loaded the array left by
+the previous run, so the second run drew a second array over the first.
+The script now places each unit by its corner and deletes its own earlier
+output before drawing.
+
+6.2 Metal3 near the cap layer
+-----------------------------
+
+With the bottom plates wired by metal3 stubs and buses, Magic found 88
+places where metal3 of another shape came within 1.34 um of a unit's cap
+layer (capm.11), which KLayout's deck does not check. Each bottom plate is
+now taken down to metal2 by a via under the unit's own metal4 tab, 1.36 um
+from the cap layer, and the buses lie 1.38 um below the last row.
