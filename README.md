@@ -91,7 +91,15 @@ project's machines and judges every figure against the specification. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that every failing item is listed in `signoff/pending`. It also
 needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Tcl with tcltest,
-and the sky130A kit under `$PDK_ROOT`.
+Magic (for the drawn cells), KLayout's Python module in `$PYTHON_EXE` (for
+the layout pictures only), and the sky130A kit under `$PDK_ROOT`.
+
+Draw the stage-1 array (`build/layout/caparray.gds`, from
+`layout/caparray.tcl`; `make test` does this first) and remake its picture
+in `doc/`:
+
+    make layout
+    make layout-png
 
 Build the logic and run the main job, the whole converter at typical
 converting six inputs:
