@@ -44,7 +44,7 @@ rvin vin_pin vin 500
 * ---------------------------------------------------------------------------
 * Each strobe's rising edge opens a window of about 2 ns, a high-pass of the
 * two strobes, in which a further forcing capacitor holds the step near a
-* sixth of strobe_period while the comparators regenerate. Stage 2's sample
+* twelfth of strobe_period while the comparators regenerate. Stage 2's sample
 * of vout sets the code, so a window from the fall of s2_top at the pin to
 * a few ns after s2_top_o has fallen covers it too. step-check halves both
 * periods.
