@@ -46,7 +46,7 @@ rvin vin_pin vin 500
 * two strobes, in which a further forcing capacitor holds the step near a
 * twelfth of strobe_period while the comparators regenerate. Stage 2's sample
 * of vout sets the code, so a window from the fall of s2_top at the pin to
-* a few ns after s2_top_o has fallen covers it too. step-check halves both
+* a few ns after s2_top_o has fallen covers it too. step-check halves every
 * periods.
 .param strobe_period = 1.236n
 bstb   stbw  0 v = (v(xcore.stb1) + v(xcore.stb2)) / {vdd}
