@@ -47,7 +47,7 @@ rvin vin_pin vin 500
 * twelfth of strobe_period while the comparators regenerate. Stage 2's sample
 * of vout sets the code, so a window from the fall of s2_top at the pin to
 * a few ns after s2_top_o has fallen covers it too. step-check halves every
-* periods.
+* period.
 .param strobe_period = 1.236n
 bstb   stbw  0 v = (v(xcore.stb1) + v(xcore.stb2)) / {vdd}
 cstbh  stbw  stbh 1p
