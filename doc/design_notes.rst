@@ -329,3 +329,198 @@ the way: a B source pastes a brace expression in as text, so
 ``time/{period*dts}`` became ``time/period*dts`` and the first halving runs
 doubled the period instead, and a period that divides the tran step forces
 nothing (note 5.3). Every period is now bracketed and off the grid.
+
+6. Timing
+=========
+
+6.1 Strobe delay followed the supply
+------------------------------------
+
+The first delay core precharged its ramp node to VDD and tripped near vbn,
+so a delay went as C R (VDD - vbn) / (VREFH - vbn). The sign-off corners
+pair the slow process with the low supply, which hid the supply term. At the
+crossings the strobe delay ran from 7.60 ns (ff_hot_lv) to 12.09 ns
+(ss_cold_hv), and the first stage-1 strobe ended 1.68 ns (ss_cold_hv) and
+2.73 ns (ff_hot_rchigh) before h5. In the same run the fourth stage-1
+decision was not found at ff_hot_lv, so its rows were not measured there.
+The core now precharges to VREFH and trips where the ramp crosses VCM, so
+T = C (VREFH - VCM) / I with both levels taken from references.
+
+6.2 yb glitch with the precharge below VDD
+------------------------------------------
+
+With the ramp node precharged to 1.3 V, the detector NMOS could no longer
+hold d down when the load switch closed. The charge stored at VDD between
+the load and its switch lifted d to about 0.9 V and yb fell for 0.2 ns at
+the start of every delay (core alone with the resamp bias, tt). A load
+switch of w = 0.42 and l = 1 passes that charge slowly enough, and an NMOS
+on ab holds d low while the core rests.
+
+6.3 A trip near vbn left the resistor uncompensated
+---------------------------------------------------
+
+Precharging to VREFH and tripping near vbn gives T = R C. The res_high_po
+corner moves R by 12.5 % each way and its temperature coefficient by another
+8 % over -40 to 105 C, and nothing in the core offsets it. The same core
+gave 6.4 ns at ss_cold_rclow and 9.8 ns at ff_hot_rchigh, 1.5 to 1, more
+than the 8 to 12 ns window allows. A trip at the fixed level VCM makes T go
+as 1 / I, whose spread vbn partly offsets. The core alone then spreads 1.29
+to 1 (ss_cold against ff_hot_lv).
+
+6.4 Pair output too low for the inverter
+----------------------------------------
+
+The first VCM comparator took its output at the drain of the ramp-side PMOS
+against an NMOS mirror. That node cannot rise above the tail, about 0.4 V
+over the ramp node, and at ff hot with 1.89 V it barely crossed the
+inverter threshold. The comparator took 2.3 to 2.7 ns, and one pair size
+did not trip at all. The VCM side is now mirrored onto d against half the
+tail current, so d swings from rail to rail and rises where the pair
+balances. Once d rises it cuts the tail, which latches the result and leaves
+no current after the trip. The comparator takes 0.8 to 1.2 ns.
+
+6.5 Shared precharge filter shortened the first stage-1 strobe
+--------------------------------------------------------------
+
+The first full cell precharged every core from one 2 kohm, 2 pF copy of
+VREFH. The copy recovers in about 4 ns, and the resets at h4 draw on it
+just before the first stage-1 strobe starts. That strobe came 0.3 to 0.5 ns
+before the others, and the strobe delay spread from 8.02 to 11.36 ns. The
+cores now precharge from VREFH directly, through their minimum-size
+switches, and the first strobe falls in line with the others (11.09 ns
+against 10.97 to 11.41 ns at ss_cold). Each precharge draws up to about
+90 fC (the ramp capacitance over 1.3 V) from the VREFH pin.
+
+6.6 Short bias mirrors made the comparator follow VDD
+-----------------------------------------------------
+
+To cut the kick of the comparator's tail and load on vbp, they were made
+short at the same W/L (w = 1, l = 0.5 and w = 0.5, l = 0.5). The kick on vbp
+halved, but their current followed VDD through the drain voltage, and the
+strobe delay at ss_cold moved 0.5 ns between 1.71 and 1.89 V. The strobe
+delay fell to 7.51 ns, the strobe width to 2.42 ns and an ordering gap to
+0.95 ns at ff_hot. An intermediate w = 2, l = 1 still moved the strobe
+delay by 0.3 to 0.4 ns with the supply. Both stay at the size of the vbp
+diode (l = 2), and about 2 pF on each bias line in the timing cell cut the
+kicks instead, from 17 to 22 mV to 4 to 5 mV on vbn and from 22 to 31 mV to
+9 to 13 mV on vbp.
+
+6.7 First stage-1 strobe ended late at ss_cold
+----------------------------------------------
+
+With the supply term gone, ss_cold holds the longest delays, and the first
+stage-1 strobe, which starts after the two Dn of h4, ended 2.3 to 2.6 ns
+before h5. A switch that stopped the ramp at the trip was removed. Its
+edge kicked vbn as the width delays started, and the first stage-1 strobe
+came out 0.2 to 0.3 ns wider than the others at ss_cold. The auto-zero and
+input-gate delays of h4 now use the smallest gate (0.42 x 0.15), which
+keeps the h4 gaps above 1.15 ns, and the strobe width is sized to about
+3.1 ns at ff_hot_lv. The end margin is then 3.27 ns at ss_cold.
+
+6.8 Strobe edges outside the forced-step windows
+------------------------------------------------
+
+The bench forced a 40 ps step only around the strobe edges of the first
+core. The new delays put the edges outside those windows at ss_cold and
+ff_hot, where the step was 0.4 ns. Halving every forced step then moved the
+earliest strobe at ff_hot by 0.26 ns and the narrowest strobe by 0.20 ns.
+The strobes windows now run from 8 to 16.5 ns after each request, which
+holds every strobe edge and decision the rows allow. The longer Dr and Dn
+also put the ordering edges of h0, h8 and h9 up to 1.2 ns past their
+windows at the ss corners. Halving the step then moved the h0 edges by up
+to 86 ps at ss_cold_hv, and the h4 chain after them by up to 107 ps. Those
+windows now end at 28.5, 226.5 and 251.5 ns. With both changes, halving
+every forced step moves each timing figure by at most 16 ps at tt and 8 ps
+at ss_cold_hv.
+
+6.9 Runs
+--------
+
+Table 6.1 lists the runs of the timing bench made while the core was
+rebuilt. Each ran at all eight corners with ``signoff sim runs/crossings.toml
+timing --corner tt,ss_cold,ss_hot,ff_hot,ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
+--samples 0 -j 2`` on the schematic. The worst corner of each figure is
+given in parentheses. The runs before the wider strobes windows carry up to
+0.26 ns of step error at ff_hot (note 6.8).
+
+.. list-table:: Table 6.1: timing runs while rebuilding the delay core
+   :header-rows: 1
+   :widths: 28 12 12 10 10 10 18
+
+   * - Change
+     - Strobe delay min (ns)
+     - Strobe delay max (ns)
+     - Width min (ns)
+     - End margin (ns)
+     - Order gap (ns)
+     - Result
+   * - Cell before the change (VDD precharge)
+     - 7.60 (ff_hot_lv)
+     - 12.09 (ss_cold_hv)
+     - 3.18
+     - 1.68
+     - 1.12
+     - four rows missed, capture not measured at ff_hot_lv
+   * - VREFH through 2 kohm and 2 pF, VCM comparator, ramp stopped at the
+       trip
+     - 8.02 (ff_hot_lv)
+     - 11.36 (ss_cold)
+     - 3.43
+     - 2.22
+     - 1.05
+     - end margin missed at three ss corners (note 6.5)
+   * - Precharge from VREFH directly, smaller h4 Dn and width
+     - 8.32 (ff_hot_lv)
+     - 11.41 (ss_cold)
+     - 3.27
+     - 2.56
+     - 1.05
+     - end margin missed at ss_cold
+   * - Short tail and load
+     - 7.51 (ff_hot)
+     - 11.13 (ss_cold)
+     - 2.42
+     - 3.94
+     - 0.95
+     - three rows missed (note 6.6)
+   * - Long tail and load again, no ramp stop
+     - 8.61 (ff_hot_lv)
+     - 11.77 (ss_cold)
+     - 3.09
+     - 2.30
+     - 1.01
+     - end margin missed at ss_cold, ss_hot, ss_cold_hv
+   * - Tail w = 2, l = 1, smaller delays
+     - 7.77 (ff_hot)
+     - 11.07 (ss_cold)
+     - 2.95
+     - 3.84
+     - 1.19
+     - strobe delay and width missed at ff_hot
+   * - Bias decoupling, l = 2 again
+     - 8.34 (ff_hot_lv)
+     - 11.42 (ss_cold)
+     - 3.18
+     - 2.62
+     - 1.26
+     - end margin missed at ss_cold; ff_hot figures off by the step (note
+       6.8)
+   * - Wider strobes windows, h4 Dn 0.42 x 0.15, width 1.37
+     - 8.58 (ff_hot_lv)
+     - 11.40 (ss_cold)
+     - 3.02
+     - 3.42
+     - 1.15
+     - every row met, width 0.02 ns over its limit
+   * - Width 1.41 (the cell as committed)
+     - 8.58 (ff_hot_lv)
+     - 11.40 (ss_cold)
+     - 3.14
+     - 3.27
+     - 1.15
+     - every row met
+
+On the committed cell, ``signoff sim signoff/beazc.toml convert --corner
+tt`` read codes 506, 982, 1, 544, 285 and 729 for the six inputs, within
+0.5 LSB of the ideal after a common offset of -1.5 LSB, and the converter
+drew 0.211 mW (schematic).

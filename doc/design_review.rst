@@ -408,13 +408,13 @@ simulation. Five faults were reported.
      - The delay element goes as C R (VDD - vbn) / (VREFH - vbn), which
        spreads about 1.4 to 1 over process, supply and temperature when
        the supply is not paired with the process.
-     - held, moderate, open
-     - None yet. The timing rows are met at the four corners, which pair
-       the process with its supply; at ss_cold and 1.89 V the strobe delay
-       is 11.58 to 12.07 ns and at ff_hot and 1.71 V 7.76 to 8.08 ns
-       (``timing`` decks rerun with vdd changed), outside 8 to 12 ns.
-       Precharging to a filtered copy of VREFH is the fix to try.
-     - Listed in ``signoff/pending`` as a crossing that fails.
+     - held, moderate
+     - The delay element now precharges its ramp to VREFH and trips where
+       the ramp crosses VCM, so it goes as C R (VREFH - VCM) / (VREFH - vbn)
+       and no longer follows VDD. The strobe delay is 8.58 to 11.40 ns over
+       the four corners and the four crossings (design notes 6.1 to 6.9).
+     - ``timing`` at the four corners of ``signoff/beazc.toml`` and the
+       four crossings of ``runs/crossings.toml``, every timing row met.
 
 6. Review of revision 6
 =======================
