@@ -2,7 +2,7 @@
 beazc architecture
 ===================
 
-Revision 6. Revision 4 followed revision 3 of the plan with the changes made
+Revision 7. Revision 4 followed revision 3 of the plan with the changes made
 while the first transistor-level converter was built: a reference node of
 its own for each comparator, strobes timed from the DAC enable and the
 request that travels with each trial, delays in the timing block set by the
@@ -13,6 +13,8 @@ ran, and builds every timing delay from one delay element. Revision 6
 auto-zeroes every stage of the zero-crossing detector, so that the
 mismatch of its minimum-size devices no longer moves the trip, and holds
 the simulator's time step small at each event that sets a figure.
+Revision 7 precharges the timing delay element to VREFH and trips it at
+VCM, so that no delay follows VDD, and draws the stage-1 array with C2.
 
 1. Design
 =========
