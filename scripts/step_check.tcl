@@ -85,6 +85,25 @@ proc step_check::compare_vout {bench full halved} {
     return [list $rows $worst]
 }
 
+# The netlists a run simulated, from its cells.spice beside the log
+proc step_check::netlists {log} {
+    set path [file join [file dirname $log] cells.spice]
+    if {![file readable $path]} {
+        error "no netlists at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Both runs of a bench must simulate the same netlists, drawn or not
+proc step_check::same_netlists {bench full_log halved_log} {
+    if {[netlists $full_log] ne [netlists $halved_log]} {
+        error "$bench: the two runs simulate different netlists"
+    }
+}
+
 # Frames whose code differs between the runs
 proc step_check::changed_codes {full halved} {
     set changed {}
@@ -171,6 +190,7 @@ proc step_check::report {} {
     set rows {}
     set worst 0.0
     foreach {bench keyword fields} {residue sample 3 convert vout 2} {
+        same_netlists $bench [dict get $logs $bench full] [dict get $logs $bench halved]
         set full [by_frame [dict get $logs $bench full] $keyword $fields]
         set halved [by_frame [dict get $logs $bench halved] $keyword $fields]
         lassign [compare_vout $bench $full $halved] found change

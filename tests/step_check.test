@@ -56,6 +56,28 @@ test halve-no-control {a deck without a control section fails} -body {
     step_check::halve "title\n.include \$ROOT/benches/frame.inc\n" $periods
 } -returnCodes error -result {deck has no control section}
 
+# Netlists of the two runs
+test netlists-differ {runs on different netlists fail} -body {
+    set full [makeDirectory full_run]
+    set halved [makeDirectory halved_run]
+    makeFile ".subckt caparray vx\n.ends" cells.spice $full
+    makeFile ".subckt caparray vx\nC1 vx 0 1f\n.ends" cells.spice $halved
+    step_check::same_netlists residue [file join $full run.log] [file join $halved run.log]
+} -returnCodes error -result {residue: the two runs simulate different netlists}
+
+test netlists-same {runs on the same netlists pass} -body {
+    set full [makeDirectory full_same]
+    set halved [makeDirectory halved_same]
+    makeFile ".subckt caparray vx\n.ends" cells.spice $full
+    makeFile ".subckt caparray vx\n.ends" cells.spice $halved
+    step_check::same_netlists residue [file join $full run.log] [file join $halved run.log]
+} -result {}
+
+test netlists-missing {a run without its netlists fails} -body {
+    set full [makeDirectory full_none]
+    step_check::same_netlists residue [file join $full run.log] [file join $full run.log]
+} -returnCodes error -match glob -result {no netlists at *}
+
 # Comparison
 test compare-worst-both-orders {the largest change is found whichever frame holds it} -body {
     set first [step_check::compare_vout residue [dict create 2 0.3 3 1.3] [dict create 2 0.3002 3 1.2995]]
