@@ -398,7 +398,7 @@ right edges, so their tracks leave through gaps that no vx strap crosses.
 The cell measures 3514 um2.
 
 Extracted (``signoff run signoff/caparray.toml``, which also passes DRC in
-KLayout and Magic and LVS), C1 is 1056.5 fF and C2 131.8 fF at tt, a ratio
+KLayout and Magic and LVS), C1 is 1056.5 fF and C2 131.84 fF at tt, a ratio
 of 8.0136. Magic gives every unit about 3.5 fF from its top plate to its
 own bottom plate outside the device (3.43 fF for each C2 unit, 3.60 and
 3.65 fF for the single units on b1 and bd), so the 6.85 fF it finds between

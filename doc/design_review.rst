@@ -471,3 +471,60 @@ without simulation. Four faults were reported.
      - held, low, open
      - Both nets are to be labelled when the detector is drawn.
      - ``zcd_layout`` in ``signoff/pending``.
+
+7. Review of revision 7
+=======================
+
+Revision 7 of the architecture (the timing delay element precharged to
+VREFH and tripped at VCM, the drawn stage-1 array) was reviewed by one
+reviewer who had only the specification and the revision and worked cases
+by hand, without simulation. One fault and three conditional ones were
+reported.
+
+.. list-table:: Findings on revision 7
+   :header-rows: 1
+   :widths: 5 32 10 27 26
+
+   * - Id
+     - Failing case
+     - Outcome
+     - Fix taken
+     - Test or run
+   * - Z1
+     - Against revision 6 the delay changes by 0.8 V / (VDD - vbn), and vbn
+       is higher at ss_cold than at ff_hot, so by hand estimates of vbn
+       (0.667 and 0.422 V) the strobe delay would spread 1.8 to 1 over the
+       corners, outside 8 to 12 ns.
+     - not confirmed
+     - None. The simulated strobe delay runs from 8.58 ns (ff_hot_lv) to
+       11.40 ns (ss_cold) over the four sign-off corners and the four
+       crossings, 1.33 to 1.
+     - ``timing`` rows timing_strobe_early and timing_strobe_late at every
+       corner; ``signoff sim runs/crossings.toml timing`` at the crossings
+       (schematic).
+   * - Z2
+     - If the 2 pF on vbp went to VSS, a 50 mV VDD step late in track would
+       leave the PMOS sources of the detector 0.3 to 1.9 mV off when its
+       trip is used.
+     - not a fault as built
+     - vbp's capacitor goes to VDD and vbn's to VSS (``cells/timing.sp``).
+     - ``supply_step`` at every corner.
+   * - Z3
+     - The charge that a delay element draws from VREFH on recharging
+       (about 50 fC) could land on VREFH while a stage-2 strobe fires, and
+       keeping the error under a quarter LSB would need more than 29 pF on
+       the pin at that instant.
+     - held, undecided
+     - None yet. Codes are within 0.5 LSB after the common offset at tt
+       (``convert``), but no bench isolates the kick.
+     - ``convert`` at every corner; a VREFH kick measure is not built.
+   * - Z4
+     - The drawn array's ratio was read as 1056.5 / 131.8 = 8.0159; C1
+       carries about 0.1 fF a unit more from its top plate to its own
+       bottom plate and wiring than C2, a gain 0.17 % high that costs
+       about 0.85 mV of line error after a constant is removed.
+     - confirmed in part
+     - The ratio is 1056.5 / 131.84 = 8.0136 (section 7 now gives C2 to
+       two decimals). The gain error stands and is inside the row.
+     - ``signoff run signoff/caparray.toml`` (array_ratio, extracted);
+       ``residue`` at tt on the drawn array: linearity 0.83 mV.
