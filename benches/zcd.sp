@@ -1,10 +1,7 @@
 zero-crossing detector on the stage-1 array
 * ---------------------------------------------------------------------------
-* zcd.sp   detector auto-zero, loop stability, delay, run-up, supply step,
-*          hold after the coarse stop and the fine falling edge
+* zcd.sp   detector auto-zero, stability, delays, supply step and fine edge
 * ---------------------------------------------------------------------------
-* dts scales every transient step and its largest step: run with
-* --at dts=0.5 to halve them and compare the figures.
 
 .param rate    = 25
 .param vin     = 0.5
@@ -16,13 +13,6 @@ zero-crossing detector on the stage-1 array
 .param vstop   = 1.33
 .param thold   = 1u
 .param frate   = 0
-.param acv     = 0
-.param aci     = 0
-.param acv2    = 0
-.param aci2    = 0
-.param acv3    = 0
-.param aci3    = 0
-.param topoff  = 0
 .param dts     = 1
 
 * ---------------------------------------------------------------------------
@@ -100,6 +90,56 @@ rramp  vramps vout 100
 xdut   vddz 0 vx det az vbn vbp zcd
 
 * ---------------------------------------------------------------------------
+* Time step
+* ---------------------------------------------------------------------------
+* At the default reltol of 1e-3 the fine-phase figures followed the number
+* of steps. fine_runup_mv at tt was 0.125 mV with 20 ps steps throughout,
+* 0.116 mV with 10 ps and 0.028 mV with 20 ps at reltol 1e-5, since it is
+* 9.6 times a difference of two trips at vx and a few uV there matter.
+* trtol = 70 keeps the truncation check where reltol 1e-4 would put it.
+.options reltol=1e-5 trtol=70
+
+* Sines on 1 pF bench capacitors hold the step near a twelfth of their period
+* in a window about each event that sets a figure, and 1 ns holds it
+* elsewhere. A sine met by a step that is already long aliases and forces
+* nothing, so every window opens on a pwl breakpoint, and no period is a
+* whole fraction of 1 ns. A sine and a cosine on an offset keep the
+* truncation check from rejecting steps. The windows are:
+*   open   the top plate and auto-zero opening
+*   near   the ramp, from 20 mV of vout before the expected crossing to 8 ns
+*          after it, shut while the auto-zero is still closed
+*   back   the fine ramp down, from the end of the hold
+*   tauw   the dummy-plate step
+* vcross is the level of vout at which vx crosses for a given vin. It is
+* within a few mV of the real one at every corner.
+*
+* dts scales every period and the 1 ns. signoff's --at cannot change it,
+* because the last .param of a name wins. The halved run uses a copy of this
+* deck with .param dts = 0.5 placed just before the control section.
+.param open_period = 0.2137n
+.param near_period = 0.4321n
+.param tau_period  = 0.1033n
+.param vcross      = {0.30 + 8*(vin - 0.4375)}
+.param tcross      = {shift + 225n + (vcross - 0.25)/(rate*1e6)}
+.param tlead       = {0.02/(rate*1e6)}
+.param nearon      = {min(1, max(0, (tcross - topen)*1e9))}
+.param tback       = {shift + 225n + (vstop - 0.25)/(rate*1e6) + thold}
+vopen    open     0 pwl(0 0 {topen-0.4n} 0 {topen-0.3n} 1 {topen+4n} 1 {topen+4.1n} 0)
+vnear    near     0 pwl(0 0 {tcross-tlead-0.1n} 0 {tcross-tlead} {nearon} {tcross+tlead+8n} {nearon}
++                   {tcross+tlead+8.1n} 0)
+vback    back     0 pwl(0 0 {tback-0.4n} 0 {tback-0.3n} {frate/2.4} {tback+12n} {frate/2.4}
++                   {tback+12.1n} 0)
+vtauw    tauw     0 pwl(0 0 109.8n 0 109.9n {200*step} 113n {200*step} 113.1n 0)
+bsin     sine     0 v = v(open) * (3 + sin(6.2832 * time / ({open_period*dts})))
++                   + (v(near) + v(back)) * (3 + sin(6.2832 * time / ({near_period*dts})))
++                   + v(tauw) * (3 + sin(6.2832 * time / ({tau_period*dts})))
+csin     sine     0 1p
+bcos     cosine   0 v = v(open) * (3 + cos(6.2832 * time / ({open_period*dts})))
++                   + (v(near) + v(back)) * (3 + cos(6.2832 * time / ({near_period*dts})))
++                   + v(tauw) * (3 + cos(6.2832 * time / ({tau_period*dts})))
+ccos     cosine   0 1p
+
+* ---------------------------------------------------------------------------
 * Auto-zero loops, each broken at an amplifier input
 * ---------------------------------------------------------------------------
 * More copies of the detector's parts, held in the auto-zero phase (az high,
@@ -109,13 +149,14 @@ xdut   vddz 0 vx det az vbn vbp zcd
 * 0 V source keeps the DC point and the switch's impedance stays in the loop.
 * Loop 1 (xlp): C_AZ on vx, and vx loaded as in that phase (the array on
 * plates that track VIN, the top-plate switch closed to a vcm_s stand-in,
-* vout on its hold level); topoff = 1 opens the top-plate switch, as in the
+* vout on its hold level); vtopl at 0 opens the top-plate switch, as in the
 * last 1.5 ns of the phase. Loop 2 (xlp2) and loop A (xlp3, xld) run with
-* the loops before them closed.
+* the loops before them closed. The control block sets the AC magnitudes
+* and vtopl with alter, which needs no reset.
 vazh   azh    0      {vdd}
 xlp    vdd 0 vxl in1l g1l in2l in2l outl azh 0 vbn zcd_front
-vbrk   g1l    in1l   dc 0 ac {acv}
-ibrk   0      in1l   dc 0 ac {aci}
+vbrk   g1l    in1l   dc 0 ac 0
+ibrk   0      in1l   dc 0 ac 0
 xarl   vxl bl bl bl bl bl voutl caparray
 vbl    bls    0      {vin}
 rbl    bls    bl     40
@@ -124,13 +165,13 @@ rvol   vols   voutl  100
 vcml   vcmls  0      {vcm}
 rcml   vcmls  vcmsl  2k
 ccml   vcmsl  0      5p
-vtopl  topl   0      {vdd*(1-topoff)}
+vtopl  topl   0      {vdd}
 xswl   vxl topl vcmsl 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwvxl  vxl    0      20f
 xldl   vdd 0 outl gal gal xal azh 0 vbn zcd_dec
 xlp2   vdd 0 vxm in1m in1m in2m g2m outm azh 0 vbn zcd_front
-vbrk2  g2m    in2m   dc 0 ac {acv2}
-ibrk2  0      in2m   dc 0 ac {aci2}
+vbrk2  g2m    in2m   dc 0 ac 0
+ibrk2  0      in2m   dc 0 ac 0
 vvxm   vxms   0      {vcm}
 rvxm   vxms   vxm    3k
 cvxm   vxm    0      1.2p
@@ -140,8 +181,8 @@ vvxn   vxns   0      {vcm}
 rvxn   vxns   vxn    3k
 cvxn   vxn    0      1.2p
 xld    vdd 0 outn3 gan gin xan azh 0 vbn zcd_dec
-vbrk3  gin    gan    dc 0 ac {acv3}
-ibrk3  0      gan    dc 0 ac {aci3}
+vbrk3  gin    gan    dc 0 ac 0
+ibrk3  0      gan    dc 0 ac 0
 
 .control
 set num_threads=1
@@ -149,12 +190,8 @@ set num_threads=1
 * Step scale
 op
 let dtsv = v(ndts)
-let st5v = 5p*dtsv
-let st20v = 20p*dtsv
-let st50v = 50p*dtsv
-set st5 = "$&st5v"
-set st20 = "$&st20v"
-set st50 = "$&st50v"
+let tmaxv = 1n*dtsv
+set tmax = "$&tmaxv"
 let vddv = v(vdd)
 set vddval = "$&vddv"
 
@@ -180,18 +217,21 @@ print az_stagea_gain_dc
 * smallest of the four.
 set pmlist = ( 0 1 2 3 )
 set pmmin = 1000
+let vtopdcv = @vtopl[dc]
+set vtopdc = "$&vtopdcv"
 foreach lc $pmlist
+  if $lc = 1
+    alter @vtopl[dc] = 0
+  end
   if $lc < 2
-    alterparam topoff = $lc
-    alterparam acv = 1
+    alter @vbrk[acmag] = 1
   end
   if $lc = 2
-    alterparam acv2 = 1
+    alter @vbrk2[acmag] = 1
   end
   if $lc = 3
-    alterparam acv3 = 1
+    alter @vbrk3[acmag] = 1
   end
-  reset
   ac dec 40 1k 50g
   if $lc < 2
     let tv = -v(in1l)/v(g1l)
@@ -203,19 +243,18 @@ foreach lc $pmlist
     let tv = -v(gan)/v(gin)
   end
   set acv_plot = $curplot
-  alterparam acv = 0
-  alterparam acv2 = 0
-  alterparam acv3 = 0
+  alter @vbrk[acmag] = 0
+  alter @vbrk2[acmag] = 0
+  alter @vbrk3[acmag] = 0
   if $lc < 2
-    alterparam aci = 1
+    alter @ibrk[acmag] = 1
   end
   if $lc = 2
-    alterparam aci2 = 1
+    alter @ibrk2[acmag] = 1
   end
   if $lc = 3
-    alterparam aci3 = 1
+    alter @ibrk3[acmag] = 1
   end
-  reset
   ac dec 40 1k 50g
   if $lc < 2
     let ifw = -i(vbrk)
@@ -276,37 +315,31 @@ foreach lc $pmlist
   else
     set pmmin = -1000
   end
-  alterparam aci = 0
-  alterparam aci2 = 0
-  alterparam aci3 = 0
+  alter @ibrk[acmag] = 0
+  alter @ibrk2[acmag] = 0
+  alter @ibrk3[acmag] = 0
+  alter @vtopl[dc] = $vtopdc
 end
 if $pmmin > -1000
   let az_phase_margin_deg = $pmmin
   print az_phase_margin_deg
 end
-alterparam topoff = 0
 
 save v(vx) v(det) v(xdut.in1) v(xdut.outn) v(xdut.xa) i(vmeas)
 
 * ---------------------------------------------------------------------------
 * Auto-zero settling against a long auto-zero
 * ---------------------------------------------------------------------------
+* The 100 ns auto-zero is read from the first 25 mV/ns run below, which is
+* the same circuit up to 101.5 ns.
 
 alterparam topen = 600n
 reset
-tran $st50 603n 0 $st50
+tran $tmax 603n 0 $tmax
 let inlong = -100
 meas tran inlong find v(xdut.in1) at=601.5n
 set azlong = $&inlong
 alterparam topen = 100n
-reset
-tran $st50 103n 0 $st50
-let inshort = -100
-meas tran inshort find v(xdut.in1) at=101.5n
-if $azlong > -100 & inshort > -100
-  let autozero_settle_mv = 1000*abs(inshort - $azlong)
-  print autozero_settle_mv
-end
 
 * ---------------------------------------------------------------------------
 * Delay at 25 mV/ns, mid-range and lowest residue
@@ -315,7 +348,7 @@ end
 * The lowest residue crosses at vout = 0.30 V, after a 2 ns run-up
 alterparam rate = 25
 reset
-tran $st20 300n 0 $st20
+tran $tmax 300n 0 $tmax
 let vxzero = -100
 let tcross = -1
 let tdet = -1
@@ -324,6 +357,12 @@ meas tran vxzero find v(vx) at=101.5n
 meas tran tcross when v(vx)=vxzero rise=1 from=226n
 meas tran tdet when v(det)=0.9 rise=1 from=210n
 meas tran inmin min v(xdut.in1) from=100n to=300n
+let inshort = -100
+meas tran inshort find v(xdut.in1) at=101.5n
+if $azlong > -100 & inshort > -100
+  let autozero_settle_mv = 1000*abs(inshort - $azlong)
+  print autozero_settle_mv
+end
 set fastdelay = -1000
 if vxzero > -100 & tcross > 0 & tdet > 0
   let delay_ns = 1e9*(tdet - tcross)
@@ -337,7 +376,7 @@ end
 
 alterparam vin = 0.4375
 reset
-tran $st20 300n 0 $st20
+tran $tmax 260n 0 $tmax
 let vxzero = -100
 let tcross = -1
 let tdet = -1
@@ -362,7 +401,7 @@ alterparam vin = 0.5
 alterparam shift = 1u
 alterparam step = 0.005
 reset
-tran $st5 120n 0 $st5
+tran $tmax 120n 0 $tmax
 let before = -100
 let after = -100
 let tmark = -1
@@ -385,7 +424,7 @@ alterparam shift = 0
 
 alterparam rate = 4.5
 reset
-tran $st20 400n 0 $st20
+tran $tmax 370n 0 $tmax
 let vxzero = -100
 let tcross = -1
 let tdet = -1
@@ -401,7 +440,7 @@ end
 
 alterparam vin = 0.4375
 reset
-tran $st20 400n 0 $st20
+tran $tmax 260n 0 $tmax
 let vxzero = -100
 let tcross = -1
 let tdet = -1
@@ -421,7 +460,7 @@ alterparam vin = 0.5
 
 alterparam rate = 12
 reset
-tran $st20 500n 0 $st20
+tran $tmax 500n 0 $tmax
 let ivdd = -1
 let vxzero = -100
 let tdet = -1
@@ -448,7 +487,7 @@ end
 
 alterparam supstep = 0.05
 reset
-tran $st20 500n 0 $st20
+tran $tmax 300n 0 $tmax
 let vxzero = -100
 let tdet = -1
 meas tran vxzero find v(vx) at=101.5n
@@ -489,7 +528,7 @@ foreach vf $finevin
   alterparam thold = 1u
   alterparam frate = 0
   reset
-  tran $st20 340n 0 $st20
+  tran $tmax 340n 0 $tmax
   let vxzero = -100
   let vxstart = -100
   let t05 = -1
@@ -522,7 +561,7 @@ foreach vf $finevin
     alterparam thold = 100n
     alterparam frate = 2.4
     reset
-    tran $st20 $tendv 0 $st20
+    tran $tmax $tendv 0 $tmax
     let vxzero = -100
     let trise = -1
     meas tran vxzero find v(vx) at=101.5n
