@@ -100,7 +100,9 @@ clout  out 0 5f
 * delays run. A sine and a cosine on an offset keep the truncation check from
 * rejecting steps. The periods are odd so that no grid samples a sine once a
 * period, and stay bracketed because a B source pastes a brace expression in
-* as text. dts scales every forced step.
+* as text. dts scales every forced step. signoff's --at cannot change it,
+* because the last .param of a name wins, so the halved run uses a copy of
+* this deck with .param dts = 0.5 just before the control section.
 .param dts = 1
 .csparam dts = {dts}
 vedges   edges    0 pwl(0 0

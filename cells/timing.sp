@@ -38,8 +38,9 @@
 *   VDD current, uA        7.59   6.76    7.43   10.45  7.45    8.75   7.09    9.81
 *   VREFH current, uA      2.06   1.97    2.11   2.15   1.98    2.15   1.97    2.15
 *
-* Halving every forced step (--at dts=0.5) moves these figures by at most
-* 0.016 ns at tt and 0.008 ns at ss_cold_hv.
+* Halving every forced step (a copy of the bench with dts = 0.5 before its
+* control section) moves these figures by at most 4 ps at tt and 8 ps at
+* ss_cold, both at 1.89 V.
 *
 * Within a corner the strobe delay moves by 0.1 to 0.3 ns with what else
 * starts at the same edge. The kicks of the cores on the bias lines are

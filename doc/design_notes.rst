@@ -368,6 +368,20 @@ lowest level has settled at 0.191 ns, while the top level wanders by about
 tolerance still moving them by 0.14 to 0.18 mV. This wander bounds what the
 step check can show.
 
+5.8 A deck parameter that --at cannot set
+-----------------------------------------
+
+``signoff sim ... --at dts=0.5`` writes ``.param dts=0.5`` ahead of the
+deck, and the deck's own ``.param dts = 1`` comes later and wins, so such a
+run silently keeps the full step. The zcd and timing benches are halved
+with a copy of the deck that sets dts = 0.5 just before the control
+section, as ``make step-check`` does for the converter benches. The zcd
+bench was rebuilt on forced windows at reltol 1e-5 (1.4 to 1.7
+CPU-minutes a corner against about 12). Its old fine_runup_mv and
+fine_delay_runup_mv (0.12 to 0.20 mV) were numerical error: halving the old
+bench at ss_cold moved them from 0.20 to 0.12 mV, and the new bench gives
+0.02 to 0.05 mV, with its own halving moving them by 0.003 mV.
+
 6. Timing
 =========
 
@@ -467,9 +481,13 @@ holds every strobe edge and decision the rows allow. The longer Dr and Dn
 also put the ordering edges of h0, h8 and h9 up to 1.2 ns past their
 windows at the ss corners. Halving the step then moved the h0 edges by up
 to 86 ps at ss_cold_hv, and the h4 chain after them by up to 107 ps. Those
-windows now end at 28.5, 226.5 and 251.5 ns. With both changes, halving
-every forced step moves each timing figure by at most 16 ps at tt and 8 ps
-at ss_cold_hv.
+windows now end at 28.5, 226.5 and 251.5 ns. The halving runs of this note
+were made with ``--at dts=0.5``, which does not reach the deck (note 5.8),
+so they are not halvings. With a copy of the deck that sets dts = 0.5 just
+before its control section, every timing figure moved by at most 4.1 ps
+at tt and 8.1 ps at ss_cold, both at 1.89 V (``signoff sim`` of
+``benches/timing.sp`` and of the copy, ``--corner tt,ss_cold --at
+vdd=1.89``, schematic).
 
 6.9 Runs
 --------
