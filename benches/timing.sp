@@ -21,12 +21,6 @@ vrfl   vrfl 0 {vrefl}
 xres   vax 0 vrefh vout_r vrfl vrfl 0 0 0 0 vbn vbp resamp
 rvout  vout_r vrfl 1k
 
-* The timing cell shares the VREFH pin with resamp, and vtrefh measures its
-* share. VCM comes behind 50 ohm as well.
-vtrefh vrefh vrefh_t 0
-vvcm   vcm_src 0 {vcm}
-rvcm   vcm_src vcm 50
-
 * ---------------------------------------------------------------------------
 * Logic outputs through kit buffers
 * ---------------------------------------------------------------------------
@@ -61,7 +55,7 @@ xamp_runb     amp_run_r 0 0 vlg vlg amp_run sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Device under test and switch loads
 * ---------------------------------------------------------------------------
-xdut vdd 0 vbn vbp vrefh_t vcm s1_top s1_track cmp1_en s2_top s2_track cmp2_en
+xdut vdd 0 vbn vbp s1_top s1_track cmp1_en s2_top s2_track cmp2_en
 + amp_hold amp_preset amp_run s1_top_o az_o s1_trk_o s1_en_o stb1 s2_top_o
 + s2_trk_o s2_en_o stb2 amp_hold_o amp_pre_o amp_run_o timing
 
@@ -95,8 +89,7 @@ clout  out 0 5f
 * A plain 0.5 ns step moves the strobe delays by 0.3 ns, so sines on 1 pF
 * bench capacitors hold the step near 20 ps in the edges windows (ordering
 * edges, bias kicks), 10 ps on the peaks of the bias kicks, 40 ps in the
-* strobes windows (requests, and 8 to 16.5 ns after each request, which
-* holds every strobe edge and decision the rows allow) and 0.4 ns while the
+* strobes windows (requests, strobe edges, decisions) and 0.4 ns while the
 * delays run. A sine and a cosine on an offset keep the truncation check from
 * rejecting steps. The periods are odd so that no grid samples a sine once a
 * period, and stay bracketed because a B source pastes a brace expression in
@@ -106,26 +99,35 @@ clout  out 0 5f
 .param dts = 1
 .csparam dts = {dts}
 vedges   edges    0 pwl(0 0
-+                 21.2n 0 21.3n 1 28.5n 1 28.6n 0
++                 21.2n 0 21.3n 1 26.3n 1 26.4n 0
 +                 121.4n 0 121.5n 1 127.7n 1 127.8n 0
 +                 146.4n 0 146.5n 1 147.5n 1 147.6n 0
 +                 171.4n 0 171.5n 1 172.5n 1 172.6n 0
-+                 221.3n 0 221.4n 1 226.5n 1 226.6n 0
-+                 246.4n 0 246.5n 1 251.5n 1 251.6n 0)
++                 221.3n 0 221.4n 1 224.6n 1 224.7n 0
++                 246.4n 0 246.5n 1 249.5n 1 249.6n 0)
 vstrobes strobes  0 pwl(0 0
-+                 32n 0 32.1n 1 41.8n 1 41.9n 0
-+                 46.1n 0 46.2n 1 47.6n 1 47.7n 0
-+                 54.6n 0 54.7n 1 63.2n 1 63.3n 0
-+                 71.1n 0 71.2n 1 72.6n 1 72.7n 0
-+                 79.5n 0 79.6n 1 88.1n 1 88.2n 0
-+                 96.1n 0 96.2n 1 97.6n 1 97.7n 0
-+                 104.6n 0 104.7n 1 113.2n 1 113.3n 0
-+                 129.5n 0 129.6n 1 143.6n 1 143.7n 0
-+                 154.6n 0 154.7n 1 163.2n 1 163.3n 0
-+                 179.5n 0 179.6n 1 188.1n 1 188.2n 0
-+                 196.1n 0 196.2n 1 197.6n 1 197.7n 0
-+                 204.6n 0 204.7n 1 213.2n 1 213.3n 0
-+                 229.6n 0 229.7n 1 238.2n 1 238.3n 0)
++                 33.1n 0 33.2n 1 35.5n 1 35.6n 0
++                 37.1n 0 37.2n 1 39.7n 1 39.8n 0
++                 46.2n 0 46.3n 1 47.5n 1 47.6n 0
++                 55.7n 0 55.8n 1 57.4n 1 57.5n 0
++                 59.7n 0 59.8n 1 61.5n 1 61.6n 0
++                 71.2n 0 71.3n 1 72.5n 1 72.6n 0
++                 80.5n 0 80.6n 1 82.1n 1 82.2n 0
++                 84.5n 0 84.6n 1 86.2n 1 86.3n 0
++                 96.2n 0 96.3n 1 97.5n 1 97.6n 0
++                 105.6n 0 105.7n 1 107.3n 1 107.4n 0
++                 109.6n 0 109.7n 1 111.5n 1 111.6n 0
++                 130.3n 0 130.4n 1 131.8n 1 131.9n 0
++                 134.2n 0 134.3n 1 141.2n 1 141.3n 0
++                 155.5n 0 155.6n 1 158.9n 1 159n 0
++                 159.4n 0 159.5n 1 161.3n 1 161.4n 0
++                 180.4n 0 180.5n 1 183.5n 1 183.6n 0
++                 184.3n 0 184.4n 1 186n 1 186.1n 0
++                 196.2n 0 196.3n 1 197.5n 1 197.6n 0
++                 205.7n 0 205.8n 1 209.2n 1 209.3n 0
++                 209.8n 0 209.9n 1 211.6n 1 211.7n 0
++                 230.6n 0 230.7n 1 232.2n 1 232.3n 0
++                 234.6n 0 234.7n 1 236.4n 1 236.5n 0)
 vpeaks   peaks    0 pwl(0 0
 +                 21.8n 0 21.9n 1 22.4n 1 22.5n 0
 +                 24.3n 0 24.4n 1 25.3n 1 25.4n 0
@@ -147,7 +149,6 @@ cslow    slow     0 1p
 set num_threads=1
 save v(s1_top_o) v(az_o) v(s1_trk_o) v(s1_en_o) v(stb1) v(s2_top_o) v(s2_trk_o)
 + v(s2_en_o) v(stb2) v(amp_hold_o) v(amp_pre_o) v(amp_run_o) v(cmp1_en) v(cmp2_en) v(out) v(vdd) i(vdd)
-+ i(vtrefh)
 + v(vbn) v(vbp)
 let tmax = 2n*dts
 tran 0.1n 520n 0 $&tmax
@@ -314,9 +315,7 @@ print capture_margin_ns
 
 meas tran itiming avg i(vdd) from=20n to=520n
 let timing_ua = -1e6*itiming
-meas tran itimingh avg i(vtrefh) from=20n to=520n
-let timing_vrefh_ua = 1e6*itimingh
-print timing_ua timing_vrefh_ua
+print timing_ua
 
 * Disturbance of the shared bias lines by the delay cores
 meas tran vbn_hi max v(vbn) from=20n to=520n

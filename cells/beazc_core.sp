@@ -56,7 +56,7 @@ xrefs     VDD VSS VREF VCM VREFL VREFH vcm_s vrefl_s vpre refs
 xresamp   VDD VSS VREFH vout vrefl_s vpre det hold pre run vbn vbp resamp
 
 * Ordering and strobes
-xtiming   VDD VSS vbn vbp VREFH VCM s1_top_b s1_track_b cmp1_en_b s2_top_b s2_track_b cmp2_en_b
+xtiming   VDD VSS vbn vbp s1_top_b s1_track_b cmp1_en_b s2_top_b s2_track_b cmp2_en_b
 +         amp_hold_b amp_preset_b amp_run_b s1_top_o az_o s1_trk_o s1_en_o stb1
 +         s2_top_o s2_trk_o s2_en_o stb2 hold pre run timing
 

@@ -13,8 +13,9 @@ ran, and builds every timing delay from one delay element. Revision 6
 auto-zeroes every stage of the zero-crossing detector, so that the
 mismatch of its minimum-size devices no longer moves the trip, and holds
 the simulator's time step small at each event that sets a figure.
-Revision 7 precharges the timing delay element to VREFH and trips it at
-VCM, so that no delay follows VDD, and draws the stage-1 array with C2.
+Revision 7 draws the stage-1 array with C2. A delay element precharged to
+VREFH and tripped at VCM was tried in the same revision and withdrawn
+(design note 6.10).
 
 1. Design
 =========
@@ -96,10 +97,10 @@ logic. The blocks are listed in the table below.
        no DC load; the 0.25 V tap vpre on VREFL; decoupling of the four pins
      - VDD VSS vref vcm vrefl vrefh vcm_s vrefl_s vpre
    * - timing
-     - ordering delays and strobe pulses from kit gates and one ramp delay
-       element on the bias, precharged to VREFH and compared with VCM
-     - VDD VSS vbn vbp vrefh vcm, nine buffered controls in, twelve ordered
-       controls out
+     - ordering delays and strobe pulses from kit gates and stages starved
+       by the bias
+     - VDD VSS vbn vbp, nine buffered controls in, twelve ordered controls
+       out
 
 Comparator 1 compares vx with vr1 (out = 1 keeps the trial bit), and
 comparator 2 compares the stage-2 top plate top2 with vr2. The continuously
@@ -168,14 +169,11 @@ the DAC enable that applies it, after the ordering steps, and every later
 trial from the request edge that leaves the logic with the trial through an
 identical buffer. The decision is read on the next clock edge. The strobe
 delays are built from one delay element, in which a mirror of vbn
-discharges NMOS gate capacitance from VREFH until a comparator flips where
-it crosses VCM. The delay goes as C (VREFH - VCM) / I with
-I = (VREFH - vbn) / R, so it does not follow VDD. Its spread is that of the
-bias current, mostly the resistor's corner and temperature coefficient, and
-the strobe delay runs from 8.6 ns at ff_hot to 11.4 ns at ss_cold over the
-sign-off corners and the crossings. Plain kit-cell delays spread about 2 to
-1 between ff_hot and ss_cold, MIM-capacitor delays 1.7 to 1, and a ramp
-that trips near vbn (T = R C) 1.5 to 1. The detector
+discharges NMOS gate capacitance from VDD until a current comparator flips
+near vbn. The delay goes as C (VDD - vbn) / I with I = (VREFH - vbn) / R, so
+the bias current and the swing fall together at the slow corners and rise
+together at the fast one. Plain kit-cell delays spread about 2 to 1 between
+ff_hot and ss_cold, and MIM-capacitor delays 1.7 to 1. The detector
 stops the ramp through the stop latches in resamp, never through the logic.
 
 The ramp runs while amp_run is high (h9 to h19), in the two phases listed
@@ -224,9 +222,7 @@ frame n is written at h7 of frame n + 1 with ``dvalid``. A one-vector wrapper
 
 resamp sets one current from VREFH through res_high_po into a diode and
 mirrors it onto vbn and vbp (5 uA at tt). The detector, the timing block and
-the ramp source and the fine sink take their currents from these lines. The
-timing block draws its precharge charge from VREFH (about 2 uA at tt) and
-holds about 2 pF on each line against the kicks of its delays. No
+the ramp source and the fine sink take their currents from these lines. No
 block is self-biased: the master current is forced by VREFH through the
 resistor, so the bias has one operating point and needs no start-up circuit.
 The stop latches are reset by amp_run every frame, and the logic by rst_n.

@@ -408,13 +408,15 @@ simulation. Five faults were reported.
      - The delay element goes as C R (VDD - vbn) / (VREFH - vbn), which
        spreads about 1.4 to 1 over process, supply and temperature when
        the supply is not paired with the process.
-     - held, moderate
-     - The delay element now precharges its ramp to VREFH and trips where
-       the ramp crosses VCM, so it goes as C R (VREFH - VCM) / (VREFH - vbn)
-       and no longer follows VDD. The strobe delay is 8.58 to 11.40 ns over
-       the four corners and the four crossings (design notes 6.1 to 6.9).
-     - ``timing`` at the four corners of ``signoff/beazc.toml`` and the
-       four crossings of ``runs/crossings.toml``, every timing row met.
+     - held, moderate, open
+     - None yet. The timing rows are met at the four corners, which pair
+       the process with its supply; at ss_cold and 1.89 V the strobe delay
+       is 11.58 to 12.07 ns and at ff_hot and 1.71 V 7.76 to 8.08 ns
+       (``timing`` decks rerun with vdd changed), outside 8 to 12 ns. A
+       delay element precharged to VREFH and tripped at VCM met every timing
+       row at all eight corners but broke convert at ss_cold, and was
+       withdrawn (design note 6.10).
+     - Listed in ``signoff/pending`` as a crossing that fails.
 
 6. Review of revision 6
 =======================
@@ -479,7 +481,9 @@ Revision 7 of the architecture (the timing delay element precharged to
 VREFH and tripped at VCM, the drawn stage-1 array) was reviewed by one
 reviewer who had only the specification and the revision and worked cases
 by hand, without simulation. One fault and three conditional ones were
-reported.
+reported. The timing change was withdrawn after the review, because
+convert failed at ss_cold with it (design note 6.10), so Z1 to Z3 now stand
+against a circuit that is not in the design and are kept as the record.
 
 .. list-table:: Findings on revision 7
    :header-rows: 1
