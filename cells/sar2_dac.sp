@@ -215,11 +215,16 @@ xmld pd lod vrefl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * switch sees the same gate drive over 0.3 to 1.3 V.
 xitk trk VSS VSS VDD VDD trkb sky130_fd_sc_hd__inv_4
 
-* Boost capacitor, 100 fF, for a gate drive of 1.35 to 1.45 V
-xcbs boost bottom sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* Boost capacitor, 0.3 pF, about seven times the gate load, for a gate
+* drive of 1.5 to 1.7 V. boost then stays above VDD down to the 0.25 V
+* preset, so the charge PMOS is never turned on while trk is high.
+xcbs boost bottom sky130_fd_pr__cap_mim_m3_1 w=12.07 l=12.07
 
 * Charge to VDD while trk is low. Every PMOS here has its well on boost.
-xmch boost boot  VDD   boost sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* xmch is drawn at l = 0.5 because boost stands up to 1 V above VDD at the
+* top levels. At l = 0.15 its off current there was about 17 nA at ff_hot,
+* drawn from vout through the capacitor; at l = 0.5 it is a few pA.
+xmch boost boot  VDD   boost sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
 xmbl bottom trkb VSS   VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * Boost onto the gates while trk is high. The 1 um kick (xmpk) must beat
@@ -235,7 +240,13 @@ xmin bottom boot vout  VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=
 xmgc boot  VDD  gdis VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmgl gdis  trkb VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Switches, lvt, 250 to 400 ohm in parallel, widths in step with the groups
+* gdis is held at VDD while trk is high. Left floating, it started each
+* frame anywhere from 1.3 to 3.6 V, and below VDD the cascode drew current
+* from boot, which moved a held vout by up to 1 mV at ff_hot. Minimum size,
+* as it only holds the node.
+xmgp gdis  trkb VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Switches, lvt, 190 to 310 ohm in parallel, widths in step with the groups
 xmt6 p6 boot vout VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 xmt5 p5 boot vout VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xmt4 p4 boot vout VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58

@@ -200,18 +200,131 @@ trip spreads by 0.25 mV.
 ----------------------------
 
 With every detector stage auto-zeroed and the finer time step, the residue
-meets its rows at tt and ss_hot (linearity 0.72 and 0.90 mV, overshoot
-spread 1.45 and 1.84 mV), but at ff_hot the three lowest levels (vout 0.30
-to 0.32 V) end 8 to 18 mV above the line of the others, whose fine
-overshoot is about 18 mV (linearity 10.3 mV, ``residue`` at ff_hot,
-schematic). Their overshoot, measured from vx's last fall through its
-level, is 0.4, -1.6 and -9.0 mV. This fits a fine stop made as soon as the
-fine latch is armed: after a short run-up from the 0.25 V preset the coarse
-overshoot at vx is small, and the fast detector lets det fall within the
-1 ns arming delay, so the latch sets at once. The cause is not confirmed
-and the circuit is not changed yet. A coarse phase held on for a minimum
-time after det rises, or a fine latch that waits for det to fall while
-armed, are the fixes to try.
+met its rows at tt, ss_cold and ss_hot, but at ff_hot the three lowest
+levels (vout 0.30 to 0.33 V) ended 8 to 18 mV above the line of the others
+(linearity 10.34 mV, overshoot spread 20.2 mV, ``residue`` at ff_hot,
+schematic). A fine stop made as soon as the fine latch is armed was
+suspected first. A cut-down deck ruled it out. It is the generated
+``residue`` deck at ff_hot with the forcing windows of ``benches/core.inc``,
+run over the frames of the 0.30, 0.31 and 0.33 V levels, the 1.30 and
+1.20 V levels and one at 0.50 V. It gives the held vout of the first five
+frames of the full run to within 5 uV (the 0.50 V level follows another
+frame there and differs by 0.3 to 0.5 mV). At every level det fell 7.2 to
+8.4 ns after the coarse stop, long after the latch was armed (0.6 ns), and
+5 ns after the fine stop the errors of the six levels lay within 2.6 mV of
+one another.
+
+The error built up after the fine stop. Over the 250 ns before stage 2
+samples vout, the three lowest levels rose by 14.7, 13.2 and 5.8 mV, and the
+others moved by -1.7 to -4.0 mV. The current came from the bootstrap of the
+stage-2 tracking switches in ``sar2_dac``, which stays on vout while stage 2
+tracks. With a 100 fF boost capacitor the gate drive was about 1.4 V, so the
+top plate boost stood below VDD whenever vout was under about 0.5 V. The
+charge PMOS xmch (gate on boot, l = 0.15) then conducted 15 to 55 nA from
+VDD, and the current reached vout through the boost capacitor and xmin. At
+the top levels boost stood 0.8 V above VDD and the same device leaked about
+10 nA the other way. The rows held at the other corners, where the PMOS
+threshold is higher or the temperature lower.
+
+The changes tried are listed below, each on the cut-down deck at ff_hot. The
+error spread is the peak-to-peak error of its six levels against the gain-8
+line, and the overshoot spread is taken over the same six levels. A drift is
+the change of vout from 5 ns after the fine stop to the end of the frame.
+
+.. list-table:: Changes to the stage-2 bootstrap, cut-down deck at ff_hot
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Change
+     - Drift at 0.30 V (mV)
+     - Largest other drift (mV)
+     - Error spread (mV)
+     - Overshoot spread (mV)
+   * - none
+     - +14.7
+     - -4.0
+     - 20.67
+     - 20.23
+   * - boost capacitor 0.3 pF
+     - -1.0
+     - -7.4
+     - 7.06
+     - 6.75
+   * - xmch at l = 0.5
+     - +1.5
+     - +1.6
+     - 3.39
+     - 3.22
+   * - both
+     - +0.08
+     - -1.05
+     - 2.14
+     - 1.98
+   * - both, and gdis held at VDD
+     - +0.08
+     - -0.09
+     - 1.77
+     - 1.33
+
+The larger capacitor alone kept boost above VDD at the low levels but raised
+it to 1.0 V above VDD at the top ones, where the off current of xmch (about
+17 nA at ff_hot) pulled vout down by 7 mV. The longer xmch alone leaks a few
+pA either way, but without the current that the short device had fed in,
+the drive fell to 1.23 to 1.41 V and boost of the lowest levels stood 0.28 V
+below VDD, so 2 nA still flowed. With both changes the 0.33 and 0.50 V
+levels still fell by 1 mV. The node gdis between the discharge cascode xmgc
+and xmgl floats while trk is high, and it started each frame anywhere from
+1.3 to 3.6 V. Where it sat below VDD, xmgc drew current from boot. Its level
+is decided at trk's rise, where no window forces the step, so part of the
+spread may be numerical. A minimum PMOS (xmgp) now holds gdis at VDD while
+trk is high, so the level no longer depends on that step.
+
+The kept design has a 0.3 pF boost capacitor (gate drive 1.5 to 1.7 V), xmch
+at l = 0.5 and xmgp. The residue rows with it are listed below (``signoff
+sim signoff/beazc.toml residue --corner C``, schematic), with the linearity
+and overshoot spread before the change in parentheses.
+
+.. list-table:: Residue rows with the new bootstrap
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Linearity (mV)
+     - Overshoot spread (mV)
+     - Offset at input (mV)
+     - Last stop (ns)
+   * - tt
+     - 0.334 (0.72)
+     - 0.70 (1.45)
+     - -1.29
+     - 338.8
+   * - ss_cold
+     - 0.135 (0.23)
+     - 0.26 (0.59)
+     - -1.07
+     - 386.0
+   * - ss_hot
+     - 0.349 (0.90)
+     - 0.97 (1.84)
+     - -1.10
+     - 374.0
+   * - ff_hot
+     - 0.886 (10.34)
+     - 1.53 (20.2)
+     - -1.77
+     - 306.7
+
+The larger drive lowers the tracking resistance. Over the four corners the
+``sar2_dac`` bench now gives 193 to 312 ohm and a spread of 7.8 to 13.8 %,
+against 258 to 407 ohm and 14.2 to 23.2 % for the old bootstrap (the same
+deck run on the old cell), and its settling and sampling rows move by less
+than 0.01 LSB.
+
+Halving every forcing period once in the cut-down deck at ff_hot moved the
+six levels by -0.40 to +0.93 mV, the 1.20 V level the most. With the halved
+step the six levels give an error spread of 1.32 mV and an overshoot spread
+of 1.27 mV, so the ff_hot figures carry a numerical error of up to about
+0.9 mV a level, more than the 0.44 mV of the step check at tt (note 5.2).
 
 5. Simulation
 =============

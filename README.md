@@ -40,12 +40,15 @@ yet. A figure over corners is the worst of tt, ss_cold, ss_hot and ff_hot
 unless the row names one corner. Halving every forcing period of the
 simulator's step moved single residue levels by up to 0.44 mV at tt and
 changed no convert code (`make step-check`, design note 5.2), so the
-residue figures carry a numerical error of about 0.4 mV.
+residue figures carry a numerical error of about 0.4 mV. The residue rows
+come from `signoff sim signoff/beazc.toml residue` at each corner after the
+stage-2 bootstrap was changed (design note 4.11). The gain, supply_step and
+convert rows were not run again after that change.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| residue_linearity | at most 4 mV, extracted | 0.70 mV at tt, 0.23 at ss_cold, 0.90 at ss_hot, 10.34 at ff_hot | schematic, `residue` | unmet at ff_hot |
-| residue_offset | -10 to 10 mV | -1.31 mV at tt (worst) | schematic, `residue` | met |
+| residue_linearity | at most 4 mV, extracted | 0.33 mV at tt, 0.13 at ss_cold, 0.35 at ss_hot, 0.89 at ff_hot | schematic, `residue` | met on the schematic |
+| residue_offset | -10 to 10 mV | -1.77 mV at ff_hot (worst) | schematic, `residue` | met |
 | supply_step | at most 4 mV, extracted | 0.25 mV at tt, 0.63 mV at ff_hot (worst) | schematic, `supply_step` | met on the schematic |
 | residue_gain | 7.96 to 8.04 at 3 sigma, tt | mean 8.0065, sigma 0.0056, so 7.990 to 8.023 (30 samples) | schematic, `gain` | met |
 | comparator_offset | -15 to 15 mV at 3 sigma, tt | -11.6 to +11.5 mV (30 samples) | schematic, `comparator` | met |
@@ -66,9 +69,9 @@ attempts, so the verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`: beazc is not
 signed off. The project's own rows (switches, references, ramp, timing,
 detector, comparator kick, overshoot spread and last stop of the residue)
 are in `signoff/beazc.toml`; those not met are listed in `signoff/pending`
-too. Of these only residue_overshoot_spread is unmet, at ff_hot (20.2 mV
-against 2 mV; 1.45 mV at tt), where the three lowest residue levels end
-early (design note 4.11).
+too. residue_overshoot_spread, unmet at ff_hot before the stage-2
+bootstrap was changed (20.2 mV against 2 mV), is now 0.70 mV at tt, 0.26 mV
+at ss_cold, 0.97 mV at ss_hot and 1.53 mV at ff_hot (design note 4.11).
 
 Outside CI, `make crossings` ran every block bench once at the four crossings
 that the sign-off corners leave out, and the power-up bench at tt and ss_cold
