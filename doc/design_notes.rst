@@ -701,14 +701,15 @@ With the delay element of notes 6.1 to 6.9 in the core, convert at ss_cold
 read 479, 992, 1, 543, 288 and 736 against 508, 984, 3, 545, 286 and 730,
 18.5 LSB after a common offset of -10.5 LSB, although every vout it held
 lay within 1.6 mV of the tt run's (``signoff sim signoff/beazc.toml convert
---corner ss_cold``, schematic cells with the drawn array). The same bench
-and core without that change read within 0.5 LSB (the commit before the
-merge, run the same way). The codes were wrong in stage 2 while the
-residues were right. The cause was not found in the time left; a kick on
-VREFH from the delay elements' precharge while a stage-2 strobe fires
-(design review, Z3) fits it but was not shown. The change was withdrawn and
+--corner ss_cold``, schematic cells with the drawn array, convert's own
+tolerance and periods of note 5.7). Without that change the same run read
+within 0.5 LSB. With the change and the amplifier benches' tolerance and
+periods (reltol 3e-4, 0.191 ns) it also read within 0.5 LSB, in 23 minutes
+against 11. The wrong codes were therefore numerical: convert's coarser
+step, which changed no code at tt when halved, did not resolve stage 2's
+decisions with that delay element at ss_cold. The change was withdrawn and
 the previous delay element restored, so the timing cell still misses its
-strobe window at two crossings.
+strobe window at two crossings, and convert's step is checked at tt only.
 
 7. Layout
 =========
