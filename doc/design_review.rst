@@ -414,8 +414,9 @@ simulation. Five faults were reported.
        is 11.58 to 12.07 ns and at ff_hot and 1.71 V 7.76 to 8.08 ns
        (``timing`` decks rerun with vdd changed), outside 8 to 12 ns. A
        delay element precharged to VREFH and tripped at VCM met every timing
-       row at all eight corners but broke convert at ss_cold, and was
-       withdrawn (design note 6.10).
+       row at all eight corners, but convert at ss_cold read wrong codes
+       with it under convert's coarser step, and it was withdrawn (design
+       note 6.10).
      - Listed in ``signoff/pending`` as a crossing that fails.
 
 6. Review of revision 6
