@@ -157,7 +157,7 @@ vazh   azh    0      {vdd}
 xlp    vdd 0 vxl in1l g1l in2l in2l outl azh 0 vbn zcd_front
 vbrk   g1l    in1l   dc 0 ac 0
 ibrk   0      in1l   dc 0 ac 0
-xarl   vxl bl bl bl bl bl voutl caparray
+xarl   vxl bl bl bl bl bl voutl 0 caparray
 vbl    bls    0      {vin}
 rbl    bls    bl     40
 vvol   vols   0      {vrefl}

@@ -63,7 +63,7 @@ The four crossings are defined as ``[[corner]]`` entries of
 =================================
 
 Every block bench of ``signoff/beazc.toml`` ran once at each of the four
-crossings, at the nominal sample, in one command made on 2026-12-21T06:48Z:
+crossings, at the nominal sample, in one command made on 2026-12-21T16:03Z:
 
 ::
 
@@ -91,19 +91,19 @@ offset row is a 30-sample mismatch row and is left out (``--samples 0``).
    * - ``zcd_autozero``
      - ``zcd``
      - at most 0.1 mV
-     - 0.0183
-     - 0.0147
-     - 0.0002
-     - 0.0572
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_stability``
      - ``zcd``
      - at least 60 deg
-     - 107.74
-     - 107.44
-     - 107.43
-     - 107.6
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``sar1_ron_input``
      - ``sar1_dac``
      - at most 2000 ohm
@@ -123,18 +123,18 @@ offset row is a 30-sample mismatch row and is left out (``--samples 0``).
    * - ``sar1_track``
      - ``sar1_dac``
      - at most 0.5 mV
-     - 0.0043
-     - 0.00046
+     - 0.005
+     - 0.000477
      - 0.0001
-     - 0.0054
+     - 0.0063
      - met
    * - ``sar1_settle``
      - ``sar1_dac``
      - at most 1 mV
-     - 0.24
-     - 0.2629
-     - 0.2509
-     - 0.2913
+     - 0.2695
+     - 0.324
+     - 0.2801
+     - 0.3374
      - met
    * - ``refs_tau_vcm``
      - ``refs``
@@ -179,74 +179,74 @@ offset row is a 30-sample mismatch row and is left out (``--samples 0``).
    * - ``caparray_ratio``
      - ``caparray``
      - at least 7.98, at most 8.02
-     - 8
-     - 8
-     - 8
-     - 8
+     - 8.0119
+     - 8.0156
+     - 8.0156
+     - 8.0119
      - met
    * - ``ramp_rate``
      - ``resamp``
      - at least 4.5, at most 25 mV/ns
-     - 9.7029
-     - 15.172
-     - 15.64
-     - 9.4822
+     - 9.3086
+     - 14.414
+     - 14.836
+     - 9.1057
      - met
    * - ``ramp_ratio``
      - ``resamp``
      - at least 0.85, at most 1.15
-     - 0.94107
-     - 0.89756
-     - 0.92892
-     - 0.92061
+     - 0.94274
+     - 0.90102
+     - 0.93155
+     - 0.92273
      - met
    * - ``ramp_fine_ratio``
      - ``resamp``
      - at least 0.9, at most 1.1
-     - 1.0642
-     - 1.0622
-     - 1.053
-     - 1.0698
+     - 1.0657
+     - 1.0631
+     - 1.0553
+     - 1.071
      - met
    * - ``ramp_fine_share``
      - ``resamp``
      - at least 0.2, at most 0.35
-     - 0.22749
-     - 0.29278
-     - 0.22651
-     - 0.29621
+     - 0.22889
+     - 0.29273
+     - 0.22678
+     - 0.2974
      - met
    * - ``ramp_run_to_det``
      - ``resamp``
      - at most 250 ns
-     - 111.1
-     - 70.668
-     - 69.427
-     - 112.75
+     - 115.77
+     - 74.384
+     - 73.143
+     - 117.41
      - met
    * - ``ramp_preset``
      - ``resamp``
      - at least -1, at most 1 mV
-     - 0.1374
-     - 0.1089
-     - 0.0958
-     - 0.1581
+     - 0.1479
+     - 0.12
+     - 0.1056
+     - 0.1701
      - met
    * - ``sar2_ron_track``
      - ``sar2_dac``
      - at most 1000 ohm
-     - 214.61
-     - 313.61
-     - 263.09
-     - 270.37
+     - 172.51
+     - 231.62
+     - 178.98
+     - 222.34
      - met
    * - ``sar2_ron_spread``
      - ``sar2_dac``
      - at most 30 %
-     - 15.876
-     - 18.767
-     - 26.262
-     - 13.358
+     - 8.5166
+     - 9.1521
+     - 10.278
+     - 8.1279
      - met
    * - ``sar2_settle``
      - ``sar2_dac``
@@ -259,138 +259,138 @@ offset row is a 30-sample mismatch row and is left out (``--samples 0``).
    * - ``sar2_sample``
      - ``sar2_dac``
      - at most 0.5 LSB
-     - 0.040787
-     - 0.045411
-     - 0.046262
-     - 0.050413
+     - 0.039828
+     - 0.041652
+     - 0.047023
+     - 0.04584
      - met
    * - ``timing_strobe_early``
      - ``timing``
      - at least 8 ns
-     - 11.578
-     - 7.7645 (missed)
-     - 8.2548
-     - 11.093
-     - missed
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``timing_strobe_late``
      - ``timing``
      - at most 12 ns
-     - 12.072 (missed)
-     - 8.0789
-     - 8.5525
-     - 11.627
-     - missed
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``timing_strobe_width``
      - ``timing``
      - at least 3 ns
-     - 4.8376
-     - 3.1808
-     - 3.3499
-     - 4.6866
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``timing_strobe_end``
      - ``timing``
      - at least 3 ns
-     - 1.432 (missed)
-     - 8.635
-     - 7.1389
-     - 2.5989 (missed)
-     - missed
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``timing_order``
      - ``timing``
      - at least 1 ns
-     - 1.765
-     - 1.2034
-     - 1.1209
-     - 1.8082
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``timing_nonoverlap``
      - ``timing``
      - at least 0.3 ns
-     - 0.57992
-     - 0.47217
-     - 0.65099
-     - 0.44319
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``timing_capture``
      - ``timing``
      - at least 3 ns
-     - 4.8314
-     - 10.745
-     - 9.2575
-     - 6.0055
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_tau``
      - ``zcd``
      - at most 0.5 ns
-     - 0.2924
-     - 0.2464
-     - 0.2563
-     - 0.278
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_delay``
      - ``zcd``
      - at most 3.2 ns
-     - 2.2764
-     - 1.3294
-     - 2.2211
-     - 1.3848
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_after_crossing``
      - ``zcd``
      - at least 0 ns
-     - 4.3542
-     - 2.131
-     - 4.3725
-     - 2.1591
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_runup``
      - ``zcd``
      - at most 100 ps
-     - 8.9
-     - 6.9
-     - 2.7
-     - 1.5
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_supply``
      - ``zcd``
      - at most 0.4 mV
-     - 0.0361
-     - 0.0154
-     - 0.0936
-     - 0.0386
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_hold``
      - ``zcd``
      - at least 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_fine_runup``
      - ``zcd``
      - at most 0.25 mV
-     - 0.01824
-     - 0.00672
-     - 0.0144
-     - 0.01056
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``zcd_fine_delay_runup``
      - ``zcd``
      - at most 0.25 mV
-     - 0.018
-     - 0.00456
-     - 0.01608
-     - 0.00864
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
    * - ``comparator_kick``
      - ``comparator``
      - at most 1 mV
-     - 0.20325
-     - 0.29919
-     - 0.20721
-     - 0.27889
+     - 0.18234
+     - 0.26378
+     - 0.18502
+     - 0.24821
      - met
 
 3.1 Misses
@@ -399,18 +399,142 @@ offset row is a 30-sample mismatch row and is left out (``--samples 0``).
 The figures below, from the same runs on the schematic, miss their rows or
 were not measured.
 
-- ``timing_strobe_early`` at ff_hot_lv: 7.7645 ns against at least 8 ns
-  (schematic, run ``timing/ff_hot_lv``); the row is the earliest strobe after
-  the edge of its trial.
-- ``timing_strobe_late`` at ss_cold_hv: 12.072 ns against at most 12 ns
-  (schematic, run ``timing/ss_cold_hv``); the row is the latest strobe after
-  the edge of its trial.
-- ``timing_strobe_end`` at ss_cold_hv: 1.432 ns against at least 3 ns
-  (schematic, run ``timing/ss_cold_hv``); the row is the end of each strobe
-  pulse before the next half-cycle edge.
-- ``timing_strobe_end`` at ff_hot_rchigh: 2.5989 ns against at least 3 ns
-  (schematic, run ``timing/ff_hot_rchigh``); the row is the end of each strobe
-  pulse before the next half-cycle edge.
+- ``zcd_autozero`` at ss_cold_hv: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_autozero`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_autozero`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_autozero`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_stability`` at ss_cold_hv: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_stability`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_stability`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_stability`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_strobe_early`` at ss_cold_hv: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_strobe_early`` at ff_hot_lv: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_strobe_early`` at ss_cold_rclow: not measured; signoff's messages
+  are in section 3.3.
+- ``timing_strobe_early`` at ff_hot_rchigh: not measured; signoff's messages
+  are in section 3.3.
+- ``timing_strobe_late`` at ss_cold_hv: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_strobe_late`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_strobe_late`` at ss_cold_rclow: not measured; signoff's messages
+  are in section 3.3.
+- ``timing_strobe_late`` at ff_hot_rchigh: not measured; signoff's messages
+  are in section 3.3.
+- ``timing_strobe_width`` at ss_cold_hv: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_strobe_width`` at ff_hot_lv: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_strobe_width`` at ss_cold_rclow: not measured; signoff's messages
+  are in section 3.3.
+- ``timing_strobe_width`` at ff_hot_rchigh: not measured; signoff's messages
+  are in section 3.3.
+- ``timing_strobe_end`` at ss_cold_hv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_strobe_end`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_strobe_end`` at ss_cold_rclow: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_strobe_end`` at ff_hot_rchigh: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_order`` at ss_cold_hv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_order`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_order`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_order`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_nonoverlap`` at ss_cold_hv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_nonoverlap`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_nonoverlap`` at ss_cold_rclow: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_nonoverlap`` at ff_hot_rchigh: not measured; signoff's messages are
+  in section 3.3.
+- ``timing_capture`` at ss_cold_hv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_capture`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_capture`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``timing_capture`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_tau`` at ss_cold_hv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_tau`` at ff_hot_lv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_tau`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_tau`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_delay`` at ss_cold_hv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_delay`` at ff_hot_lv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_delay`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_delay`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_after_crossing`` at ss_cold_hv: not measured; signoff's messages are
+  in section 3.3.
+- ``zcd_after_crossing`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_after_crossing`` at ss_cold_rclow: not measured; signoff's messages
+  are in section 3.3.
+- ``zcd_after_crossing`` at ff_hot_rchigh: not measured; signoff's messages
+  are in section 3.3.
+- ``zcd_runup`` at ss_cold_hv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_runup`` at ff_hot_lv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_runup`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_runup`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_supply`` at ss_cold_hv: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_supply`` at ff_hot_lv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_supply`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_supply`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_hold`` at ss_cold_hv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_hold`` at ff_hot_lv: not measured; signoff's messages are in section
+  3.3.
+- ``zcd_hold`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_hold`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_fine_runup`` at ss_cold_hv: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_fine_runup`` at ff_hot_lv: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_fine_runup`` at ss_cold_rclow: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_fine_runup`` at ff_hot_rchigh: not measured; signoff's messages are in
+  section 3.3.
+- ``zcd_fine_delay_runup`` at ss_cold_hv: not measured; signoff's messages are
+  in section 3.3.
+- ``zcd_fine_delay_runup`` at ff_hot_lv: not measured; signoff's messages are
+  in section 3.3.
+- ``zcd_fine_delay_runup`` at ss_cold_rclow: not measured; signoff's messages
+  are in section 3.3.
+- ``zcd_fine_delay_runup`` at ff_hot_rchigh: not measured; signoff's messages
+  are in section 3.3.
 
 3.2 Runs
 --------
@@ -432,51 +556,59 @@ of its log.
      - ff_hot_rchigh
    * - ``caparray``
      - 0.02
-     - 0.02
+     - 0.00
      - 0.02
      - 0.00
    * - ``comparator``
-     - 0.52
-     - 0.88
-     - 0.93
-     - 0.68
+     - 0.50
+     - 0.43
+     - 0.47
+     - 0.40
    * - ``zcd``
-     - 5.45
-     - 5.10
-     - 5.92
-     - 6.08
+     - 0.02, no figures
+     - 0.03, no figures
+     - 0.02, no figures
+     - 0.03, no figures
    * - ``timing``
-     - 6.38
-     - 4.77
-     - 5.22
-     - 4.93
+     - 0.72
+     - 0.78, no figures
+     - 0.77
+     - 0.77
    * - ``resamp``
-     - 0.57
-     - 0.57
-     - 0.62
-     - 0.58
+     - 0.35
+     - 0.30
+     - 0.23
+     - 0.35
    * - ``sar1_dac``
-     - 2.00
-     - 1.87
-     - 2.03
-     - 1.87
+     - 0.80
+     - 2.05
+     - 1.00
+     - 1.20
    * - ``sar2_dac``
-     - 2.57
-     - 2.45
-     - 2.23
-     - 2.03
+     - 0.93
+     - 0.93
+     - 1.30
+     - 0.90
    * - ``refs``
-     - 0.07
-     - 0.08
-     - 0.07
-     - 0.08
+     - 0.05
+     - 0.03
+     - 0.03
+     - 0.05
 
-The block runs took 66.6 minutes of simulation in all.
+The block runs took 15.5 minutes of simulation in all.
 
 3.3 Messages
 ------------
 
-signoff printed nothing besides the figures and the rows' verdicts.
+signoff printed the lines below besides the figures and the rows' verdicts.
+
+::
+
+    zcd ss_cold_hv: ngspice: Too few parameters for subcircuit type "caparray" (instance: xxarl), Simulation interrupted due to error! and 1 more; see build/crossings/blocks/spec/zcd/ss_cold_hv/run.log
+    zcd ff_hot_lv: ngspice: Too few parameters for subcircuit type "caparray" (instance: xxarl), Simulation interrupted due to error! and 1 more; see build/crossings/blocks/spec/zcd/ff_hot_lv/run.log
+    zcd ss_cold_rclow: ngspice: Too few parameters for subcircuit type "caparray" (instance: xxarl), Simulation interrupted due to error! and 1 more; see build/crossings/blocks/spec/zcd/ss_cold_rclow/run.log
+    zcd ff_hot_rchigh: ngspice: Too few parameters for subcircuit type "caparray" (instance: xxarl), Simulation interrupted due to error! and 1 more; see build/crossings/blocks/spec/zcd/ff_hot_rchigh/run.log
+    timing ff_hot_lv: the measure o4 found nothing, and other figures rest on it; see build/crossings/blocks/spec/timing/ff_hot_lv/run.log
 
 4. Power-up
 ===========
@@ -511,12 +643,12 @@ was written to the time its log was last written.
      - Minutes
      - Folder
    * - tt
-     - 2026-12-21T07:56Z
-     - 29.7
+     - 2026-12-21T16:03Z
+     - 0.1
      - ``build/crossings/power_up/tt/spec/power_up/tt/``
    * - ss_cold
-     - 2026-12-21T07:56Z
-     - 43.6
+     - 2026-12-21T16:03Z
+     - 0.1
      - ``build/crossings/power_up/ss_cold/spec/power_up/ss_cold/``
 
 4.1 Bias nodes
@@ -529,268 +661,28 @@ which the node was more than 1 mV away, and the drift is its move over the
 last 500 ns before 11.99 us.
 
 Table 4.2 gives the bias nodes at tt (schematic, power-up run at tt). The
-supply at the pin was 1.7999 V at the end of the ramp, and the largest current
-drawn from it before the release was 0.13346 mA.
+supply at the pin was V at the end of the ramp.
 
-.. list-table:: Table 4.2: bias nodes after the supply ramp, tt (schematic)
-   :header-rows: 1
-   :widths: 14 18 9 9 9 8 9 9
+The run at tt printed no bias lines.
 
-   * - Node
-     - What
-     - At 10 us (V)
-     - Settled (V)
-     - Error (mV)
-     - Within 1 mV
-     - Last off by 1 mV (us)
-     - Drift (mV)
-   * - ``xcore.vbn``
-     - vbn, NMOS bias line from resamp
-     - 0.7634
-     - 0.7637
-     - -0.30
-     - yes
-     - 9.967
-     - 0.0000
-   * - ``xcore.vbp``
-     - vbp, PMOS bias line from resamp
-     - 0.5233
-     - 0.5227
-     - +0.52
-     - yes
-     - 9.990
-     - 0.0000
-   * - ``xcore.xzcd.xfe.pa``
-     - detector leg A (gain stages)
-     - 0.5802
-     - 0.5789
-     - +1.26
-     - no
-     - 10.008
-     - 0.0000
-   * - ``xcore.xzcd.pb``
-     - detector leg B (decision stage)
-     - 0.5802
-     - 0.5789
-     - +1.24
-     - no
-     - 10.007
-     - 0.0000
-   * - ``xcore.xzcd.vcas``
-     - detector cascode bias
-     - 1.3734
-     - 1.3742
-     - -0.75
-     - yes
-     - 9.989
-     - 0.0000
-   * - ``xcore.vcm_s``
-     - vcm_s, filtered VCM
-     - 0.4995
-     - 0.5000
-     - -0.48
-     - yes
-     - 9.990
-     - 0.0000
-   * - ``xcore.vrefl_s``
-     - vrefl_s, filtered VREFL
-     - 0.2995
-     - 0.2999
-     - -0.30
-     - yes
-     - 9.976
-     - 0.0007
-   * - ``xcore.vpre``
-     - vpre, 0.25 V preset tap
-     - 0.2463
-     - 0.2499
-     - -3.59
-     - no
-     - 10.182
-     - 0.0001
-   * - ``xcore.xresamp.vramp``
-     - vramp, ramp source diode
-     - 0.6588
-     - 0.6582
-     - +0.61
-     - yes
-     - 9.990
-     - 0.0000
+Table 4.2 gives the bias nodes at ss_cold (schematic, power-up run at
+ss_cold). The supply at the pin was V at the end of the ramp.
 
-Table 4.3 gives the bias nodes at ss_cold (schematic, power-up run at
-ss_cold). The supply at the pin was 1.7099 V at the end of the ramp, and the
-largest current drawn from it before the release was 0.11238 mA.
-
-.. list-table:: Table 4.3: bias nodes after the supply ramp, ss_cold (schematic)
-   :header-rows: 1
-   :widths: 14 18 9 9 9 8 9 9
-
-   * - Node
-     - What
-     - At 10 us (V)
-     - Settled (V)
-     - Error (mV)
-     - Within 1 mV
-     - Last off by 1 mV (us)
-     - Drift (mV)
-   * - ``xcore.vbn``
-     - vbn, NMOS bias line from resamp
-     - 0.7972
-     - 0.7974
-     - -0.26
-     - yes
-     - 9.961
-     - 0.0000
-   * - ``xcore.vbp``
-     - vbp, PMOS bias line from resamp
-     - 0.3618
-     - 0.3614
-     - +0.42
-     - yes
-     - 9.989
-     - 0.0000
-   * - ``xcore.xzcd.xfe.pa``
-     - detector leg A (gain stages)
-     - 0.4247
-     - 0.4234
-     - +1.26
-     - no
-     - 10.008
-     - 0.0000
-   * - ``xcore.xzcd.pb``
-     - detector leg B (decision stage)
-     - 0.4247
-     - 0.4234
-     - +1.24
-     - no
-     - 10.008
-     - 0.0000
-   * - ``xcore.xzcd.vcas``
-     - detector cascode bias
-     - 1.5592
-     - 1.5597
-     - -0.44
-     - yes
-     - 9.988
-     - 0.0000
-   * - ``xcore.vcm_s``
-     - vcm_s, filtered VCM
-     - 0.4994
-     - 0.5000
-     - -0.59
-     - yes
-     - 9.991
-     - 0.0000
-   * - ``xcore.vrefl_s``
-     - vrefl_s, filtered VREFL
-     - 0.2995
-     - 0.2999
-     - -0.37
-     - yes
-     - 9.978
-     - 0.0007
-   * - ``xcore.vpre``
-     - vpre, 0.25 V preset tap
-     - 0.2455
-     - 0.2499
-     - -4.36
-     - no
-     - 10.254
-     - 0.0008
-   * - ``xcore.xresamp.vramp``
-     - vramp, ramp source diode
-     - 0.4679
-     - 0.4674
-     - +0.52
-     - yes
-     - 9.989
-     - 0.0000
+The run at ss_cold printed no bias lines.
 
 4.2 First conversions
 ---------------------
 
-Table 4.4 lists the codes of the first six conversions after the reset against
-the ideal floor(1024 VIN / VREF), raw and after the one common offset that
-minimises the worst error: -1.50 LSB at tt (worst error after it 0.50 LSB);
--1.50 LSB at ss_cold (worst error after it 0.50 LSB) (schematic, the power-up
-runs; the code of frame f is read at h8 of frame f + 1).
-
-.. list-table:: Table 4.4: first conversions after reset (schematic)
-   :header-rows: 1
-   :widths: 6 10 7 8 9 9 8 9 9
-
-   * - Frame
-     - VIN (V)
-     - Ideal
-     - Code, tt
-     - Raw error, tt
-     - After offset, tt
-     - Code, ss_cold
-     - Raw error, ss_cold
-     - After offset, ss_cold
-   * - 0
-     - 0.49620
-     - 508
-     - 507
-     - -1
-     - +0.50
-     - 506
-     - -2
-     - -0.50
-   * - 1
-     - 0.96120
-     - 984
-     - 982
-     - -2
-     - -0.50
-     - 983
-     - -1
-     - +0.50
-   * - 2
-     - 0.00312
-     - 3
-     - 1
-     - -2
-     - -0.50
-     - 1
-     - -2
-     - -0.50
-   * - 3
-     - 0.53275
-     - 545
-     - 544
-     - -1
-     - +0.50
-     - 544
-     - -1
-     - +0.50
-   * - 4
-     - 0.27975
-     - 286
-     - 284
-     - -2
-     - -0.50
-     - 285
-     - -1
-     - +0.50
-   * - 5
-     - 0.71330
-     - 730
-     - 728
-     - -2
-     - -0.50
-     - 729
-     - -1
-     - +0.50
+The runs printed no codes.
 
 4.3 Rows
 --------
 
-Table 4.5 judges the power-up rows of ``runs/crossings.toml`` on these runs
+Table 4.2 judges the power-up rows of ``runs/crossings.toml`` on these runs
 (schematic, the power-up run of each corner). A stretch row is printed and
 gates nothing.
 
-.. list-table:: Table 4.5: power-up rows (schematic)
+.. list-table:: Table 4.2: power-up rows (schematic)
    :header-rows: 1
    :widths: 16 34 14 12 12
 
@@ -802,23 +694,36 @@ gates nothing.
    * - ``power_up_codes``
      - first six conversions after reset, after one common offset
      - at most 1 LSB
-     - 0.5 (met)
-     - 0.5 (met)
+     - not measured
+     - not measured
    * - ``power_up_bias_still``
      - largest move of a bias node over the last 500 ns before the reset is released
      - at most 0.1 mV
-     - 0.0007 (met)
-     - 0.0008 (met)
+     - not measured
+     - not measured
    * - ``power_up_bias_settle``
      - latest time a bias node is more than 1 mV from its value at the release (12 us), 1.5 us after VDD is up
      - at most 11.5 us
-     - 10.182 (met)
-     - 10.254 (met)
+     - not measured
+     - not measured
    * - ``power_up_bias_at_ramp_end``
      - bias nodes more than 1 mV from their settled value at the end of the ramp; the reset waits 2 us more
      - at most 0 (stretch)
-     - 3 (not met, stretch)
-     - 3 (not met, stretch)
+     - not measured
+     - not measured
+
+signoff printed these lines for the run at tt besides figures and verdicts:
+
+::
+
+    power_up tt: ngspice: ERROR: fatal error in ngspice, exit(1); see build/crossings/power_up/tt/spec/power_up/tt/run.log
+
+signoff printed these lines for the run at ss_cold besides figures and
+verdicts:
+
+::
+
+    power_up ss_cold: ngspice: ERROR: fatal error in ngspice, exit(1); see build/crossings/power_up/ss_cold/spec/power_up/ss_cold/run.log
 
 5. Converter on three mismatch seeds
 ====================================
@@ -845,13 +750,13 @@ Table 6.1 sums the minutes of the runs behind this document.
      - Minutes
      - Note
    * - block benches at the crossings
-     - 66.6
+     - 15.5
      - 32 runs, one at a time
    * - power-up at tt
-     - 29.7
+     - 0.1
      - one run
    * - power-up at ss_cold
-     - 43.6
+     - 0.1
      - one run
    * - convert on three mismatch seeds
      - not run

@@ -353,31 +353,31 @@ against 0.3875 and 1.1877 V), with 2545 against 2931 time points.
 
 .. step-check begin
 
-Written by ``make step-check`` (scripts/step_check.tcl) on 2026-12-21 from ``residue`` and ``convert`` at tt on the schematic, with the forcing periods approach_period 1.236 ns, step_period 0.191 ns, sample_period 0.191 ns, strobe_period 1.236 ns and with each of them halved. The limit of 0.3 mV holds the residue levels, and no convert code may change.
+Written by ``make step-check`` (scripts/step_check.tcl) on 2026-12-21 from ``residue`` and ``convert`` at tt on the schematic, with the forcing periods of residue approach_period 1.236 ns, step_period 0.191 ns, sample_period 0.191 ns and of convert approach_period 1.236 ns, step_period 1.236 ns, sample_period 0.618 ns, strobe_period 1.236 ns and with each of them halved. The limit of 0.3 mV holds the residue levels, and no convert code may change.
 
 ======== ===== ============ ============ ============
 Bench    Frame vout (V)     halved (V)   change (mV)
 ======== ===== ============ ============ ============
-residue  1     0.290189     0.290227     +0.038
-residue  2     1.289840     1.289660     -0.180
-residue  3     0.299582     0.300020     +0.438
-residue  4     1.189720     1.189720     +0.000
-residue  5     0.319929     0.319869     -0.060
-residue  6     1.090000     1.089640     -0.360
-residue  7     0.488781     0.488955     +0.174
-residue  8     0.989996     0.989657     -0.339
-residue  9     0.589793     0.589538     -0.255
-residue  10    0.889893     0.889777     -0.116
-residue  11    0.789809     0.789776     -0.033
-convert  2     0.759255     0.759279     +0.024
-convert  3     0.979943     0.979927     -0.016
-convert  4     0.312193     0.312235     +0.042
-convert  5     0.550721     0.550713     -0.008
-convert  6     1.028180     1.028140     -0.040
-convert  7     0.996723     0.996677     -0.046
+residue  0     0.291337     0.291103     -0.234
+residue  1     1.292640     1.292640     +0.000
+residue  2     0.301376     0.301233     -0.143
+residue  3     1.192020     1.192450     +0.430
+residue  4     0.321204     0.321227     +0.023
+residue  5     1.092350     1.092290     -0.060
+residue  6     0.491469     0.491142     -0.327
+residue  7     0.991985     0.992153     +0.168
+residue  8     0.591696     0.591378     -0.318
+residue  9     0.892304     0.892025     -0.279
+residue  10    0.792032     0.791917     -0.115
+convert  0     0.761675     0.761621     -0.054
+convert  1     0.983595     0.982904     -0.691
+convert  2     0.312923     0.312824     -0.099
+convert  3     0.551463     0.552335     +0.872
+convert  4     1.029900     1.030180     +0.280
+convert  5     0.998434     0.998783     +0.349
 ======== ===== ============ ============ ============
 
-Largest change of a residue level 0.438 mV against 0.3 mV, codes changed in no frame, so the step is not held small enough.
+Largest change of a residue level 0.430 mV against 0.3 mV, codes changed in no frame, so the step is not held small enough.
 
 .. step-check end
 
