@@ -381,16 +381,13 @@ Largest change of a residue level 0.430 mV against 0.3 mV, codes changed in no f
 
 .. step-check end
 
-The check is not met for the residue levels: three of eleven move by 0.34
-to 0.44 mV, against 0.3 mV, while no convert code changes and every
-convert vout moves by 0.05 mV at most. The residue figures therefore carry
-a numerical error of about 0.4 mV at tt. The full-step residue run was made
-again (``signoff sim signoff/beazc.toml residue --corner tt --out
-build/res_tt``, its log copied where the report reads it) after a later
-run had emptied the folder. It ran on the detector netlist with every
-parallel unit its own instance, which at the nominal sample differs from
-the first run by 0.024 mV at most. Earlier attempts are in notes 5.3 and
-5.4.
+The check is not met for the residue levels: three of eleven move by 0.318
+to 0.430 mV against 0.3 mV, both runs on the drawn array, while no convert
+code changes. convert's vout moves by up to 0.87 mV, because convert runs
+with its own coarser step (note 5.7), which is held to its codes only. The
+residue figures therefore carry a numerical error of about 0.4 mV at tt.
+Note 5.7 gives the sampling-period ladder, whose top level wanders by about
+0.2 mV however fine the step. Earlier attempts are in notes 5.3 and 5.4.
 
 5.3 A forcing sine aliased with the step
 ----------------------------------------
