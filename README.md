@@ -33,29 +33,28 @@ failures met while building it in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 The table below holds every row of the specification's limits, as judged by
-`signoff run signoff/beazc.toml` in a clean clone on 2026-12-21 (the run
-that `make test` makes in `.ci/run`). Every figure comes from the schematic
-netlists: no block is drawn or extracted yet, and the model does not exist
-yet. A figure over corners is the worst of tt, ss_cold, ss_hot and ff_hot
-unless the row names one corner. Halving every forcing period of the
-simulator's step moved single residue levels by up to 0.44 mV at tt and
+`signoff run signoff/beazc.toml` in a clean clone on 2026-12-21 (commit
+73f8b31, the run that `make test` makes in `.ci/run`). The stage-1 array
+with C2 is drawn (`layout/caparray.tcl`) and every bench simulates its
+Magic extraction; every other block is its schematic, and the model does
+not exist yet. A figure over corners is the worst of tt, ss_cold, ss_hot
+and ff_hot unless the row names one corner. Halving every forcing period of
+the simulator's step moved single residue levels by up to 0.43 mV at tt and
 changed no convert code (`make step-check`, design note 5.2), so the
-residue figures carry a numerical error of about 0.4 mV. The residue rows
-come from `signoff sim signoff/beazc.toml residue` at each corner after the
-stage-2 bootstrap was changed (design note 4.11). The gain, supply_step and
-convert rows were not run again after that change.
+residue figures carry a numerical error of about 0.4 mV.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| residue_linearity | at most 4 mV, extracted | 0.33 mV at tt, 0.13 at ss_cold, 0.35 at ss_hot, 0.89 at ff_hot | schematic, `residue` | met on the schematic |
-| residue_offset | -10 to 10 mV | -1.77 mV at ff_hot (worst) | schematic, `residue` | met |
-| supply_step | at most 4 mV, extracted | 0.25 mV at tt, 0.63 mV at ff_hot (worst) | schematic, `supply_step` | met on the schematic |
-| residue_gain | 7.96 to 8.04 at 3 sigma, tt | mean 8.0065, sigma 0.0056, so 7.990 to 8.023 (30 samples) | schematic, `gain` | met |
-| comparator_offset | -15 to 15 mV at 3 sigma, tt | -11.6 to +11.5 mV (30 samples) | schematic, `comparator` | met |
-| zcd_autozero, zcd_stability | at most 0.1 mV; at least 60 degrees | 0.092 mV at ss_hot (worst); 87.6 degrees at ff_hot (worst) | schematic, `zcd` | met |
-| codes_typical | at most 1 LSB at tt | 0.5 LSB | schematic, `convert` | met |
-| codes_corners | at most 2 LSB | 0.5 LSB at tt, ss_cold, ss_hot and ff_hot | schematic, `convert` | met |
-| power | at most 0.9 mW at tt | 0.211 mW (0.155 to 0.291 mW over the corners) | schematic, `convert` | met |
+| residue_linearity | at most 4 mV, extracted | 0.72 mV at tt, 0.83 at ss_cold, 0.94 at ss_hot; no value at ff_hot | drawn array, `residue` | unmet: two levels at ff_hot stay at the preset |
+| residue_offset | -10 to 10 mV | -1.01 mV at tt (worst of three); no value at ff_hot | drawn array, `residue` | unmet at ff_hot (no value) |
+| supply_step | at most 4 mV, extracted | 0.73 mV at ss_hot (worst) | drawn array, `supply_step` | met on the drawn array |
+| residue_gain | 7.96 to 8.04 at 3 sigma, tt | 7.992 to 8.034 (30 samples) | drawn array, `gain` | met |
+| comparator_offset | -15 to 15 mV at 3 sigma, tt | -9.2 to +9.3 mV (30 samples) | drawn array, `comparator` | met |
+| zcd_autozero | at most 0.1 mV | 0.1041 mV at ss_hot | drawn array, `zcd` | unmet at ss_hot |
+| zcd_stability | at least 60 degrees | 87.6 degrees at ff_hot (worst) | drawn array, `zcd` | met |
+| codes_typical | at most 1 LSB at tt | 0.5 LSB | drawn array, `convert` | met |
+| codes_corners | at most 2 LSB | 0.5 LSB at tt, ss_cold, ss_hot and ff_hot | drawn array, `convert` | met |
+| power | at most 0.9 mW at tt | 0.211 mW | drawn array, `convert` | met |
 | model_agreement | at most 3 mV | none | model not built | open |
 | dnl_high, dnl_low | within 0.9 LSB | none | model not built | open |
 | missing_codes | 0 | none | model not built | open |
@@ -64,14 +63,18 @@ convert rows were not run again after that change.
 | logic_reset | 0 unknown outputs | none | reset test not built | open |
 | flow_* (slack, violations) | no negative slack, 0 violations | none | flow not built | open |
 
+The drawn array passes its own configuration, `signoff run
+signoff/caparray.toml` (DRC in KLayout and Magic, LVS, C1/C2 of 8.0136 at
+tt against 8 +/- 0.2 %, and its two planted faults caught), and appears in
+[doc/architecture.rst](doc/architecture.rst), section 7.
+
 Every unmet or open row stands in `signoff/pending` with its reason and its
 attempts, so the verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`: beazc is not
 signed off. The project's own rows (switches, references, ramp, timing,
 detector, comparator kick, overshoot spread and last stop of the residue)
 are in `signoff/beazc.toml`; those not met are listed in `signoff/pending`
-too. residue_overshoot_spread, unmet at ff_hot before the stage-2
-bootstrap was changed (20.2 mV against 2 mV), is now 0.70 mV at tt, 0.26 mV
-at ss_cold, 0.97 mV at ss_hot and 1.53 mV at ff_hot (design note 4.11).
+too. Of these only the residue's overshoot spread and last stop have no
+value at ff_hot, for the reason of residue_linearity.
 
 Outside CI, `make crossings` ran every block bench once at the four crossings
 that the sign-off corners leave out, and the power-up bench at tt and ss_cold
@@ -134,29 +137,31 @@ every run takes one core):
 The converter on three fixed mismatch seeds at tt belongs to the same
 configuration and is made by `make crossings-mismatch`.
 
-`make test` runs `signoff run` on every configuration in `signoff/`, the
-tests of the measurement code and the logic's frame test in Icarus, prints
-`signoff/pending`, and ends with a line `N passed, N failed`. It also prints
-the minutes of every simulation and their sum, and `.ci/run` closes with the
-CPU time of everything it ran. In the clean-clone run of 2026-12-21 on 8
-cores (commit 17d37f5), `signoff run` made 104 simulations in 98.8 minutes
-of wall time, and the simulations' own durations added up to 665.9 minutes,
-far over the 30 minutes and 200 CPU-minutes aimed at. The four convert runs
-(43 to 52 minutes each), the 30 gain samples (147 minutes together), the
-residue and supply_step runs (19 to 28 minutes each) and the zcd runs (18
-minutes each) are the longest. That run ended `SIGNOFF FAIL`: besides the
-listed rows, the four zcd runs were stopped by their 20-minute time-out, so
-no zcd row was judged. The time-out is now 40 minutes; every zcd row was met
-at the four corners in `signoff sim signoff/beazc.toml zcd` on the detector
-netlist just before its parallel units became instances of their own (the
-same circuit at the nominal sample), but the whole CI was not run again after that change. The figures
-of the table come from that run, and the zcd figures from `signoff sim`.
+`make test` draws the array, runs `signoff run` on every configuration in
+`signoff/`, the tests of the measurement code and the logic's frame test in
+Icarus, prints `signoff/pending`, and ends with a line `N passed, N failed`.
+It also prints the minutes of every simulation and their sum, and `.ci/run`
+closes with the CPU time of everything it ran. In the clean-clone run of
+2026-12-21 on 8 cores (commit 73f8b31), `.ci/run` took 30.1 minutes, of
+which `signoff run signoff/beazc.toml` made 104 simulations in 29.6 minutes
+of wall time; the simulations' own durations added up to 204.3 minutes, and
+the CPU time of `.ci/run` and all it ran was 186.6 minutes of user and 1.0
+of system time. One or two other ngspice runs shared the machine during it.
+That is just over the 30 minutes and 200 CPU-minutes aimed at (the run
+before took 98.8 minutes and 665.9). The longest runs were residue (9.8 to
+16.5 minutes), convert (10.2 to 11.0), supply_step (4.9 to 8.5), the 30 gain
+samples (1.7 to 2.0 each) and zcd (1.7). That run ended `SIGNOFF FAIL`,
+'61 passed, 1 failed': at ff_hot two residue levels stayed at the preset,
+so the residue rows had no value there, and zcd_autozero read 0.1041 mV at
+ss_hot on the drawn array. Both are now listed in `signoff/pending` with
+their figures; the whole CI was not run again after that.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and `beazc_core.sp`, which joins them |
+| `layout/` | Magic Tcl of each drawn cell, and the script that makes its picture |
 | `rtl/` | Conversion logic and its one-vector wrapper for d_cosim |
 | `benches/` | ngspice testbenches, one a file; `core.inc` (pins, core, time step) with `frame.inc` (logic in d_cosim) or `amp.inc` (bench controls) for the converter benches |
 | `scripts/` | Post-processing of bench logs and the step check (Tcl) |
