@@ -29,6 +29,13 @@ beazc power_up: supply ramp, reset, then the first conversions
 * Frame f starts (h0) at the first rising clock edge after reset, t_first =
 * 12.01 us, plus 500 ns x f. Its code is read at h8 of frame f + 1.
 
+* Tolerance and forcing periods of convert (benches/frame.inc), as this
+* bench also reads codes
+.options reltol=1e-3 chgtol=1e-13 klu
+.param approach_period = 1.236n
+.param step_period     = 1.236n
+.param sample_period   = 0.618n
+
 .include $ROOT/benches/core.inc
 
 * ---------------------------------------------------------------------------

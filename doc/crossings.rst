@@ -63,7 +63,7 @@ The four crossings are defined as ``[[corner]]`` entries of
 =================================
 
 Every block bench of ``signoff/beazc.toml`` ran once at each of the four
-crossings, at the nominal sample, in one command made on 2026-12-21T16:03Z:
+crossings, at the nominal sample, in one command made on 2026-12-21T16:20Z:
 
 ::
 
@@ -91,19 +91,19 @@ offset row is a 30-sample mismatch row and is left out (``--samples 0``).
    * - ``zcd_autozero``
      - ``zcd``
      - at most 0.1 mV
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.015
+     - 0.014
+     - 0.0071
+     - 0.0533
+     - met
    * - ``zcd_stability``
      - ``zcd``
      - at least 60 deg
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 90.97
+     - 85.826
+     - 85.642
+     - 90.677
+     - met
    * - ``sar1_ron_input``
      - ``sar1_dac``
      - at most 2000 ohm
@@ -323,67 +323,67 @@ offset row is a 30-sample mismatch row and is left out (``--samples 0``).
    * - ``zcd_tau``
      - ``zcd``
      - at most 0.5 ns
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.3728
+     - 0.287
+     - 0.3142
+     - 0.3361
+     - met
    * - ``zcd_delay``
      - ``zcd``
      - at most 3.2 ns
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 2.4101
+     - 1.4212
+     - 2.3905
+     - 1.4373
+     - met
    * - ``zcd_after_crossing``
      - ``zcd``
      - at least 0 ns
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 4.491
+     - 2.1186
+     - 4.4748
+     - 2.0437
+     - met
    * - ``zcd_runup``
      - ``zcd``
      - at most 100 ps
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 15.7
+     - 23.2
+     - 23.5
+     - 18.3
+     - met
    * - ``zcd_supply``
      - ``zcd``
      - at most 0.4 mV
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.0465
+     - 0.0115
+     - 0.0676
+     - 0.0257
+     - met
    * - ``zcd_hold``
      - ``zcd``
      - at least 1
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
    * - ``zcd_fine_runup``
      - ``zcd``
      - at most 0.25 mV
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.03168
+     - 0.04512
+     - 0.02208
+     - 0.048
+     - met
    * - ``zcd_fine_delay_runup``
      - ``zcd``
      - at most 0.25 mV
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.03168
+     - 0.04368
+     - 0.02112
+     - 0.04776
+     - met
    * - ``comparator_kick``
      - ``comparator``
      - at most 1 mV
@@ -399,22 +399,6 @@ offset row is a 30-sample mismatch row and is left out (``--samples 0``).
 The figures below, from the same runs on the schematic, miss their rows or
 were not measured.
 
-- ``zcd_autozero`` at ss_cold_hv: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_autozero`` at ff_hot_lv: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_autozero`` at ss_cold_rclow: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_autozero`` at ff_hot_rchigh: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_stability`` at ss_cold_hv: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_stability`` at ff_hot_lv: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_stability`` at ss_cold_rclow: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_stability`` at ff_hot_rchigh: not measured; signoff's messages are in
-  section 3.3.
 - ``timing_strobe_early`` at ss_cold_hv: not measured; signoff's messages are
   in section 3.3.
 - ``timing_strobe_early`` at ff_hot_lv: not measured; signoff's messages are
@@ -471,70 +455,6 @@ were not measured.
   section 3.3.
 - ``timing_capture`` at ff_hot_rchigh: not measured; signoff's messages are in
   section 3.3.
-- ``zcd_tau`` at ss_cold_hv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_tau`` at ff_hot_lv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_tau`` at ss_cold_rclow: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_tau`` at ff_hot_rchigh: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_delay`` at ss_cold_hv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_delay`` at ff_hot_lv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_delay`` at ss_cold_rclow: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_delay`` at ff_hot_rchigh: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_after_crossing`` at ss_cold_hv: not measured; signoff's messages are
-  in section 3.3.
-- ``zcd_after_crossing`` at ff_hot_lv: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_after_crossing`` at ss_cold_rclow: not measured; signoff's messages
-  are in section 3.3.
-- ``zcd_after_crossing`` at ff_hot_rchigh: not measured; signoff's messages
-  are in section 3.3.
-- ``zcd_runup`` at ss_cold_hv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_runup`` at ff_hot_lv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_runup`` at ss_cold_rclow: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_runup`` at ff_hot_rchigh: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_supply`` at ss_cold_hv: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_supply`` at ff_hot_lv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_supply`` at ss_cold_rclow: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_supply`` at ff_hot_rchigh: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_hold`` at ss_cold_hv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_hold`` at ff_hot_lv: not measured; signoff's messages are in section
-  3.3.
-- ``zcd_hold`` at ss_cold_rclow: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_hold`` at ff_hot_rchigh: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_fine_runup`` at ss_cold_hv: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_fine_runup`` at ff_hot_lv: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_fine_runup`` at ss_cold_rclow: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_fine_runup`` at ff_hot_rchigh: not measured; signoff's messages are in
-  section 3.3.
-- ``zcd_fine_delay_runup`` at ss_cold_hv: not measured; signoff's messages are
-  in section 3.3.
-- ``zcd_fine_delay_runup`` at ff_hot_lv: not measured; signoff's messages are
-  in section 3.3.
-- ``zcd_fine_delay_runup`` at ss_cold_rclow: not measured; signoff's messages
-  are in section 3.3.
-- ``zcd_fine_delay_runup`` at ff_hot_rchigh: not measured; signoff's messages
-  are in section 3.3.
 
 3.2 Runs
 --------
@@ -556,46 +476,46 @@ of its log.
      - ff_hot_rchigh
    * - ``caparray``
      - 0.02
+     - 0.03
      - 0.00
      - 0.02
-     - 0.00
    * - ``comparator``
-     - 0.50
+     - 0.42
+     - 0.42
      - 0.43
-     - 0.47
-     - 0.40
+     - 0.50
    * - ``zcd``
-     - 0.02, no figures
-     - 0.03, no figures
-     - 0.02, no figures
-     - 0.03, no figures
+     - 1.42
+     - 12.78
+     - 11.27
+     - 1.42
    * - ``timing``
-     - 0.72
-     - 0.78, no figures
-     - 0.77
-     - 0.77
+     - 0.65
+     - 0.58, no figures
+     - 0.58
+     - 0.60
    * - ``resamp``
-     - 0.35
-     - 0.30
      - 0.23
-     - 0.35
+     - 0.22
+     - 0.27
+     - 0.33
    * - ``sar1_dac``
-     - 0.80
-     - 2.05
-     - 1.00
-     - 1.20
+     - 0.73
+     - 0.67
+     - 0.70
+     - 0.65
    * - ``sar2_dac``
      - 0.93
-     - 0.93
-     - 1.30
-     - 0.90
+     - 0.77
+     - 0.83
+     - 0.73
    * - ``refs``
+     - 0.02
      - 0.05
      - 0.03
-     - 0.03
-     - 0.05
+     - 0.00
 
-The block runs took 15.5 minutes of simulation in all.
+The block runs took 38.3 minutes of simulation in all.
 
 3.3 Messages
 ------------
@@ -604,10 +524,6 @@ signoff printed the lines below besides the figures and the rows' verdicts.
 
 ::
 
-    zcd ss_cold_hv: ngspice: Too few parameters for subcircuit type "caparray" (instance: xxarl), Simulation interrupted due to error! and 1 more; see build/crossings/blocks/spec/zcd/ss_cold_hv/run.log
-    zcd ff_hot_lv: ngspice: Too few parameters for subcircuit type "caparray" (instance: xxarl), Simulation interrupted due to error! and 1 more; see build/crossings/blocks/spec/zcd/ff_hot_lv/run.log
-    zcd ss_cold_rclow: ngspice: Too few parameters for subcircuit type "caparray" (instance: xxarl), Simulation interrupted due to error! and 1 more; see build/crossings/blocks/spec/zcd/ss_cold_rclow/run.log
-    zcd ff_hot_rchigh: ngspice: Too few parameters for subcircuit type "caparray" (instance: xxarl), Simulation interrupted due to error! and 1 more; see build/crossings/blocks/spec/zcd/ff_hot_rchigh/run.log
     timing ff_hot_lv: the measure o4 found nothing, and other figures rest on it; see build/crossings/blocks/spec/timing/ff_hot_lv/run.log
 
 4. Power-up
@@ -728,14 +644,16 @@ verdicts:
 5. Converter on three mismatch seeds
 ====================================
 
-The configuration holds the run: bench ``convert_mm`` (the deck of
-``convert``) with the row ``codes_mismatch`` (at most 1 LSB at tt on each of
-three fixed mismatch samples, seeds 1 to 3). It is not made yet. It is made
-with ``make crossings-mismatch``, which runs::
+The run was started on 2026-12-21T16:53Z with:
+
+::
 
     nice -n 10 signoff sim runs/crossings.toml convert_mm --corner tt -j 2 --out build/crossings/mismatch
 
-This section then gives its figures.
+but gave no figure for ``codes_mismatch``. signoff printed:
+
+::
+
 
 6. Run times
 ============
@@ -750,7 +668,7 @@ Table 6.1 sums the minutes of the runs behind this document.
      - Minutes
      - Note
    * - block benches at the crossings
-     - 15.5
+     - 38.3
      - 32 runs, one at a time
    * - power-up at tt
      - 0.1
@@ -759,5 +677,5 @@ Table 6.1 sums the minutes of the runs behind this document.
      - 0.1
      - one run
    * - convert on three mismatch seeds
-     - not run
-     - waits for the time-step change of benches/core.inc
+     - 0.1
+     - 2 runs, two at a time, each from its deck to its log (high where a deck waited)
