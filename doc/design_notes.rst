@@ -326,6 +326,14 @@ step the six levels give an error spread of 1.32 mV and an overshoot spread
 of 1.27 mV, so the ff_hot figures carry a numerical error of up to about
 0.9 mV a level, more than the 0.44 mV of the step check at tt (note 5.2).
 
+The other benches that carry the stage-2 array were run again on the new
+bootstrap only in part. ``convert`` at ff_hot reads every code on its ideal
+after the common offset (vout_sample_shift 0.74 mV), ``supply_step`` at
+ff_hot gives 0.56 mV, and ``gain`` at tt on three mismatch samples gives
+8.003, 7.993 and 8.011. ``convert`` at tt gives 0.5 LSB, 0.211 mW and a
+sample shift of 0.43 mV. The 30-sample gain run and the other corners of
+``convert`` and ``supply_step`` were not made.
+
 5. Simulation
 =============
 

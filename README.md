@@ -42,8 +42,10 @@ simulator's step moved single residue levels by up to 0.44 mV at tt and
 changed no convert code (`make step-check`, design note 5.2), so the
 residue figures carry a numerical error of about 0.4 mV. The residue rows
 come from `signoff sim signoff/beazc.toml residue` at each corner after the
-stage-2 bootstrap was changed (design note 4.11). The gain, supply_step and
-convert rows were not run again after that change.
+stage-2 bootstrap was changed (design note 4.11). Of the other benches
+that carry the stage-2 array, only convert at tt and ff_hot, supply_step at
+ff_hot and gain on three samples were run again after that change, and all
+their rows held. The table keeps the clean-clone figures for those rows.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
