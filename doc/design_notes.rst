@@ -334,6 +334,20 @@ ff_hot gives 0.56 mV, and ``gain`` at tt on three mismatch samples gives
 sample shift of 0.43 mV. The 30-sample gain run and the other corners of
 ``convert`` and ``supply_step`` were not made.
 
+4.12 Lowest levels held at the preset at ff_hot
+-----------------------------------------------
+
+With the converter benches' new forcing windows, largest step and frame 0
+measured (note 5.7), residue at ff_hot left two of the three lowest levels
+at the 0.25 V preset: frames 0 and 4 (vout 0.2486 and 0.2485 V) in the
+clean-clone run on the drawn array, and frames 0 and 2 (0.2488 and 0.2487
+V) in ``signoff sim signoff/beazc.toml residue --corner ff_hot --schematic``
+on the schematic array, so the residue rows have no value at ff_hot. The
+same circuit on the previous bench read every level (linearity 0.89 mV,
+note 4.11), and the levels that fail move with the netlist, which points at
+the bench's step at the start of the ramp rather than at the circuit. The
+cause was not found in the time left, and the rows are listed.
+
 5. Simulation
 =============
 

@@ -45,7 +45,7 @@ residue figures carry a numerical error of about 0.4 mV.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| residue_linearity | at most 4 mV, extracted | 0.72 mV at tt, 0.83 at ss_cold, 0.94 at ss_hot; no value at ff_hot | drawn array, `residue` | unmet: two levels at ff_hot stay at the preset |
+| residue_linearity | at most 4 mV, extracted | 0.72 mV at tt, 0.83 at ss_cold, 0.94 at ss_hot; no value at ff_hot | drawn array, `residue` | unmet: two levels at ff_hot stay at the preset, with the bench's new step suspected (design note 4.12) |
 | residue_offset | -10 to 10 mV | -1.01 mV at tt (worst of three); no value at ff_hot | drawn array, `residue` | unmet at ff_hot (no value) |
 | supply_step | at most 4 mV, extracted | 0.73 mV at ss_hot (worst) | drawn array, `supply_step` | met on the drawn array |
 | residue_gain | 7.96 to 8.04 at 3 sigma, tt | 7.992 to 8.034 (30 samples) | drawn array, `gain` | met |
