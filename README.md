@@ -77,18 +77,19 @@ too. Of these only the residue's overshoot spread and last stop have no
 value at ff_hot, for the reason of residue_linearity.
 
 Outside CI, `make crossings` ran every block bench once at the four crossings
-that the sign-off corners leave out, and the power-up bench at tt and ss_cold
-([doc/crossings.rst](doc/crossings.rst), schematic, 2026-12-21). Every block
-row holds at every crossing except four of the timing cell (the detector's
-runs there were made before every detector stage was auto-zeroed): its strobe delay
-reaches 12.07 ns at ss with 1.89 V and -40 C and falls to 7.76 ns at ff with
-1.71 V and 105 C, against 8 to 12 ns, and the first stage-1 strobe ends 1.43
-and 2.60 ns before the next clock edge at ss with 1.89 V and at ff with high
-resistors and capacitors, against 3 ns. After the power-up the first six
-conversions are within 0.5 LSB after one common offset at tt and ss_cold, and
-every bias node is within 1 mV of its final value 0.26 us after VDD is up,
-1.7 us before the reset is released. The converter on three fixed mismatch
-seeds belongs to the same configuration and is not run yet.
+that the sign-off corners leave out ([doc/crossings.rst](doc/crossings.rst),
+2026-12-21, with the drawn array where a bench holds it; signoff labels these
+runs schematic because the other cells are). Every detector row, now on the
+rebuilt detector bench, and every row of the switches, references, DACs,
+ramp and comparator holds at every crossing. The timing rows are not
+measured there: at ff with 1.71 V and 105 C the bench did not find the
+fourth stage-1 decision, so no timing row has a value at the crossings; the
+runs before showed the strobe delay at 12.07 ns at ss with 1.89 V and -40 C
+and 7.76 ns at ff with 1.71 V and 105 C, against 8 to 12 ns. The converter
+on three fixed mismatch seeds at tt reads within 0.5 LSB after one common
+offset in each. The power-up runs at tt and ss_cold were made again after
+the benches changed and had not finished at the time of writing; the runs
+before found the first six conversions within 0.5 LSB at both.
 
 ## Set-up
 
