@@ -119,16 +119,17 @@ Run every test, as CI does (`bash .ci/run` installs what is missing first):
 
 Rerun residue and convert at tt with every forcing period of the
 simulator's step halved, and write the change of every level and code into
-the design notes (about 50 minutes on four cores; its configuration is
+the design notes (about 16 minutes on four cores; its configuration is
 `runs/step_check.toml`, outside `signoff/`, so CI does not run it):
 
     make step-check
 
 Run every block bench once at the four crossings of the specification's
 ranges (ss at -40 C and 1.89 V, ff at 105 C and 1.71 V, ss with low and ff
-with high resistors and capacitors), and the power-up bench at tt, and write
-the results into [doc/crossings.rst](doc/crossings.rst) (2.3 hours of
-simulation, about 1.3 hours of wall time on two cores; the configuration is
+with high resistors and capacitors), and the power-up bench at tt and
+ss_cold, and write the results into [doc/crossings.rst](doc/crossings.rst)
+(the block benches took about 37 minutes on one core of a loaded machine,
+and each power-up run takes over 20 minutes; the configuration is
 `runs/crossings.toml`, outside `signoff/`, so CI does not run it; each run
 is made only when its results are missing from `build/crossings/`, and
 every run takes one core):
