@@ -375,7 +375,7 @@ against 0.3875 and 1.1877 V), with 2545 against 2931 time points.
 
 .. step-check begin
 
-Written by ``make step-check`` (scripts/step_check.tcl) on 2026-12-21 from ``residue`` and ``convert`` at tt on the schematic, with the forcing periods of residue approach_period 1.236 ns, step_period 0.191 ns, sample_period 0.191 ns and of convert approach_period 1.236 ns, step_period 1.236 ns, sample_period 0.618 ns, strobe_period 1.236 ns and with each of them halved. The limit of 0.3 mV holds the residue levels, and no convert code may change.
+Written by ``make step-check`` (scripts/step_check.tcl) on 2026-12-21 from ``residue`` and ``convert`` at tt, both runs on the same netlists (the drawn array extracted, every other cell its schematic), with the forcing periods of residue approach_period 1.236 ns, step_period 0.191 ns, sample_period 0.191 ns and of convert approach_period 1.236 ns, step_period 1.236 ns, sample_period 0.618 ns, strobe_period 1.236 ns and with each of them halved. The limit of 0.3 mV holds the residue levels, and no convert code may change.
 
 ======== ===== ============ ============ ============
 Bench    Frame vout (V)     halved (V)   change (mV)

@@ -221,7 +221,7 @@ proc step_check::report {} {
     set lines {}
     lappend lines "Written by \`\`make step-check\`\` (scripts/step_check.tcl) on\
         [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from \`\`residue\`\`\
-        and \`\`convert\`\` at tt on the schematic, with the forcing periods of\
+        and \`\`convert\`\` at tt, both runs on the same netlists (the drawn array extracted, every other cell its schematic), with the forcing periods of\
         [join $described { and of }] and with each of them halved. The limit of 0.3 mV\
         holds the residue levels, and no convert code may change."
     lappend lines ""
