@@ -514,6 +514,15 @@ fine_delay_runup_mv (0.12 to 0.20 mV) were numerical error: halving the old
 bench at ss_cold moved them from 0.20 to 0.12 mV, and the new bench gives
 0.02 to 0.05 mV, with its own halving moving them by 0.003 mV.
 
+5.9 A bench left without its forcing periods
+--------------------------------------------
+
+When the tolerances and forcing periods moved out of ``core.inc`` into
+``amp.inc`` and ``frame.inc``, ``power_up.sp``, which includes ``core.inc``
+alone, stopped at once on undefined periods at tt and ss_cold (``make
+crossings``). It now sets convert's tolerance and periods itself, as it
+also reads codes.
+
 6. Timing
 =========
 
