@@ -41,20 +41,22 @@ not exist yet. A figure over corners is the worst of tt, ss_cold, ss_hot
 and ff_hot unless the row names one corner. Halving every forcing period of
 the simulator's step moved single residue levels by up to 0.43 mV at tt and
 changed no convert code (`make step-check`, design note 5.2), so the
-residue figures carry a numerical error of about 0.4 mV.
+residue figures carry a numerical error of about 0.4 mV. That error covers
+the step only; the residue benches hold stage 2 idle, so they leave out
+stage 2's effect on the transfer.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| residue_linearity | at most 4 mV, extracted | 0.72 mV at tt, 0.83 at ss_cold, 0.94 at ss_hot; no value at ff_hot | drawn array, `residue` | unmet: two levels at ff_hot stay at the preset, with the bench's new step suspected (design note 4.12) |
-| residue_offset | -10 to 10 mV | -1.01 mV at tt (worst of three); no value at ff_hot | drawn array, `residue` | unmet at ff_hot (no value) |
+| residue_linearity | at most 4 mV, extracted | 0.72 mV at tt, 0.83 at ss_cold, 0.94 at ss_hot; no value at ff_hot | drawn array, `residue`; stage 2 idle and neither comparator strobed; not measured with stage 2 converting | unmet: two levels at ff_hot stay at the preset, with the bench's new step suspected (design note 4.12) |
+| residue_offset | -10 to 10 mV | -1.01 mV at tt (worst of three); no value at ff_hot | drawn array, `residue`; stage 2 idle and neither comparator strobed; not measured with stage 2 converting | unmet at ff_hot (no value) |
 | supply_step | at most 4 mV, extracted | 0.73 mV at ss_hot (worst) | drawn array, `supply_step` | met on the drawn array |
-| residue_gain | 7.96 to 8.04 at 3 sigma, tt | 7.992 to 8.034 (30 samples) | drawn array, `gain` | met |
+| residue_gain | 7.96 to 8.04 at 3 sigma, tt | 7.992 to 8.034 (30 samples) | drawn array, `gain`; stage 2 idle and neither comparator strobed; not measured with stage 2 converting | met |
 | comparator_offset | -15 to 15 mV at 3 sigma, tt | -9.2 to +9.3 mV (30 samples) | drawn array, `comparator` | met |
 | zcd_autozero | at most 0.1 mV | 0.1041 mV at ss_hot | drawn array, `zcd` | unmet at ss_hot |
 | zcd_stability | at least 60 degrees | 87.6 degrees at ff_hot (worst) | drawn array, `zcd` | met |
 | codes_typical | at most 1 LSB at tt | 0.5 LSB | drawn array, `convert` | met |
 | codes_corners | at most 2 LSB | 0.5 LSB at tt, ss_cold, ss_hot and ff_hot | drawn array, `convert` | met |
-| power | at most 0.9 mW at tt | 0.211 mW | drawn array, `convert` | met |
+| power | at most 0.9 mW at tt | 0.211 mW, analog blocks and references; the logic in d_cosim draws no current, so its power is not included | drawn array, `convert` | met |
 | model_agreement | at most 3 mV | none | model not built | open |
 | dnl_high, dnl_low | within 0.9 LSB | none | model not built | open |
 | missing_codes | 0 | none | model not built | open |
