@@ -146,19 +146,20 @@ configuration and is made by `make crossings-mismatch`.
 Icarus, prints `signoff/pending`, and ends with a line `N passed, N failed`.
 It also prints the minutes of every simulation and their sum, and `.ci/run`
 closes with the CPU time of everything it ran. In the clean-clone run of
-2026-12-21 on 8 cores (commit 73f8b31), `.ci/run` took 30.1 minutes, of
-which `signoff run signoff/beazc.toml` made 104 simulations in 29.6 minutes
-of wall time; the simulations' own durations added up to 204.3 minutes, and
-the CPU time of `.ci/run` and all it ran was 186.6 minutes of user and 1.0
-of system time. One or two other ngspice runs shared the machine during it.
-That is just over the 30 minutes and 200 CPU-minutes aimed at (the run
-before took 98.8 minutes and 665.9). The longest runs were residue (9.8 to
-16.5 minutes), convert (10.2 to 11.0), supply_step (4.9 to 8.5), the 30 gain
-samples (1.7 to 2.0 each) and zcd (1.7). That run ended `SIGNOFF FAIL`,
-'61 passed, 1 failed': at ff_hot two residue levels stayed at the preset,
-so the residue rows had no value there, and zcd_autozero read 0.1041 mV at
-ss_hot on the drawn array. Both are now listed in `signoff/pending` with
-their figures; the whole CI was not run again after that.
+2026-12-22 on 8 cores (commit ee741a1, empty HOME, no other runs on the
+machine), `.ci/run` took 30.0 minutes, of which `signoff run
+signoff/beazc.toml` made 104 simulations in 29.6 minutes of wall time; the
+simulations' own durations added up to 209.3 minutes, and the CPU time of
+`.ci/run` and all it ran was 212.7 minutes of user and 1.2 of system time,
+213.9 CPU-minutes. That is over the 200 CPU-minutes aimed at and at the
+30-minute limit of wall time (the clean-clone run of 73f8b31 took 30.1
+minutes and 187.6 CPU-minutes with one or two other ngspice runs on the
+machine; the run before that, 98.8 minutes and 665.9 summed minutes). The
+longest runs were residue (9.9 to 16.1 minutes), convert (9.5 to 10.4),
+supply_step (4.1 to 8.9), the 30 gain samples (1.3 to 2.2 each) and zcd
+(1.6 to 2.3). The run ended '62 passed, 0 failed' and `SIGNOFF OPEN` for
+beazc: every row it found unmet (the residue rows at ff_hot with no value,
+zcd_autozero at 0.1041 mV at ss_hot) is listed in `signoff/pending`.
 
 ## Layout of the project
 
