@@ -216,9 +216,10 @@ falling edge that comes before the first rising edge after reset keeps the
 reset word, so frame 0 begins cleanly at the first rising edge. The code of
 frame n is written at h7 of frame n + 1 with ``dvalid``. After reset,
 ``dvalid`` also rises at h7 of frame 0 with a ``dout`` that belongs to no
-sample: k1 still holds its reset value 0 and stage 2 converts the vout held
-since reset, so that ``dout`` lies between 0 and 127. The first code, that of
-frame 0, comes at h7 of frame 1. A one-vector wrapper (4 inputs, 32 outputs)
+sample: the stage-1 code that it adds, that of the frame before, still holds
+its reset value 0, and stage 2 converts the vout held since reset, so that
+``dout`` lies between 0 and 127. The first code, that of frame 0, comes at h7
+of frame 1. A one-vector wrapper (4 inputs, 32 outputs)
 serves ngspice's d_cosim through Verilator.
 
 5. Bias and references
