@@ -146,20 +146,23 @@ configuration and is made by `make crossings-mismatch`.
 Icarus, prints `signoff/pending`, and ends with a line `N passed, N failed`.
 It also prints the minutes of every simulation and their sum, and `.ci/run`
 closes with the CPU time of everything it ran. In the clean-clone run of
-2026-12-22 on 8 cores (commit ee741a1, empty HOME, no other runs on the
-machine), `.ci/run` took 30.0 minutes, of which `signoff run
-signoff/beazc.toml` made 104 simulations in 29.6 minutes of wall time; the
-simulations' own durations added up to 209.3 minutes, and the CPU time of
-`.ci/run` and all it ran was 212.7 minutes of user and 1.2 of system time,
-213.9 CPU-minutes. That is over the 200 CPU-minutes aimed at and at the
-30-minute limit of wall time (the clean-clone run of 73f8b31 took 30.1
+2026-12-22 on 8 cores (commit b820aa4, empty HOME, no other runs on the
+machine), `.ci/run` took 28.5 minutes, of which `signoff run
+signoff/beazc.toml` made 104 simulations in 28.1 minutes of wall time; the
+simulations' own durations added up to 197.6 minutes, and the CPU time of
+`.ci/run` and all it ran was 199.5 minutes of user and 1.1 of system time,
+200.6 CPU-minutes. That is just over the 200 CPU-minutes aimed at and within
+the 30 minutes of wall time. The clean-clone run of ee741a1 half an hour
+before, with the same benches, took 30.0 minutes and 213.9 CPU-minutes, so
+runs of the same commit spread by about 7 %; the run of 73f8b31 took 30.1
 minutes and 187.6 CPU-minutes with one or two other ngspice runs on the
-machine; the run before that, 98.8 minutes and 665.9 summed minutes). The
-longest runs were residue (9.9 to 16.1 minutes), convert (9.5 to 10.4),
-supply_step (4.1 to 8.9), the 30 gain samples (1.3 to 2.2 each) and zcd
-(1.6 to 2.3). The run ended '62 passed, 0 failed' and `SIGNOFF OPEN` for
-beazc: every row it found unmet (the residue rows at ff_hot with no value,
-zcd_autozero at 0.1041 mV at ss_hot) is listed in `signoff/pending`.
+machine, and the run before that 98.8 minutes and 665.9 summed minutes. The
+longest runs of b820aa4 were residue (8.9 to 15.5 minutes), convert (8.8 to
+10.1), supply_step (3.8 to 8.1), the 30 gain samples (1.4 to 2.2 each) and
+zcd (1.9 to 2.1). Both runs of 2026-12-22 ended '62 passed, 0 failed' and
+`SIGNOFF OPEN` for beazc: every row they found unmet (the residue rows at
+ff_hot with no value, zcd_autozero at 0.1041 mV at ss_hot) is listed in
+`signoff/pending`.
 
 ## Layout of the project
 
